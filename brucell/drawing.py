@@ -1,0 +1,52 @@
+"""A cell being drawn: klayout.db shapes in database units, each conductor recorded with its net."""
+
+import json
+
+import klayout.db as db
+
+from . import tech
+
+
+def um(value):
+    return round(value * tech.DBU, 3)
+
+
+class Drawing:
+    def __init__(self, name):
+        self.layout = db.Layout()
+        self.layout.dbu = tech.DBU
+        self.cell = self.layout.create_cell(name)
+        self.name = name
+        self.record = []
+
+    def index(self, name):
+        number, datatype = tech.layer(name)
+        return self.layout.layer(number, datatype)
+
+    def rect(self, layer, x1, y1, x2, y2, net=None, track=None):
+        """A rectangle; every coordinate must lie on the manufacturing grid."""
+        x1, x2 = sorted((x1, x2))
+        y1, y2 = sorted((y1, y2))
+        for value in (x1, y1, x2, y2):
+            if value % tech.GRID:
+                raise AssertionError(f"{self.name}: {layer} at {value} nm is off the {tech.GRID} nm grid")
+        if x2 <= x1 or y2 <= y1:
+            raise AssertionError(f"{self.name}: empty {layer} rectangle {x1},{y1} {x2},{y2}")
+        self.cell.shapes(self.index(layer)).insert(db.Box(x1, y1, x2, y2))
+        if net is not None:
+            self.record.append({"net": net, "layer": layer, "track": track, "shield": False,
+                                "points": [[um(x1), um(y1)], [um(x2), um(y1)], [um(x2), um(y2)], [um(x1), um(y2)]]})
+
+    def label(self, metal, text, x, y, box):
+        """A port: its name on the metal's label layer and the metal's pin shape, in the top cell."""
+        self.cell.shapes(self.index(f"{metal}.label")).insert(db.Text(text, db.Trans(x, y)))
+        self.rect(f"{metal}.pin", *box)
+
+    def write(self, gds_path, nets_path):
+        options = db.SaveLayoutOptions()
+        options.format = "GDS2"
+        options.gds2_write_timestamps = False
+        self.layout.write(str(gds_path), options)
+        record = {"cell": self.name, "unit": "um",
+                  "segments": sorted(self.record, key=lambda r: (r["net"], r["layer"], r["points"]))}
+        nets_path.write_text(json.dumps(record, indent=1) + "\n")

@@ -1,0 +1,114 @@
+"""sky130: the layers brucell draws on and the rules its primitives keep.
+
+Each rule is (value in um, the rule's name in the kit's deck, the deck). 'klayout' is the
+kit's KLayout deck (sky130A_mr.drc); 'magic' is the kit's Magic technology file
+(sky130A.tech, style drc(full)), which holds the rules that the KLayout deck does not.
+Layer numbers come from brucell/layers.py, generated from the kit's KLayout layer properties.
+"""
+
+from .errors import BadArgument
+from .layers import LAYERS
+
+DBU = 0.001  # um per database unit
+GRID = 5     # database units: the manufacturing grid, 0.005 um (x.1b)
+
+RULES = {
+    "diff_width":          (0.15, "difftap.1_a", "klayout"),
+    "difftap_space":       (0.27, "difftap.3", "klayout"),
+    "nwell_pdiff_enclose": (0.18, "diff/tap.8", "magic"),
+    "nwell_ntap_enclose":  (0.18, "diff/tap.10", "magic"),
+    "ndiff_nwell_space":   (0.34, "diff/tap.9", "magic"),
+    "ptap_nwell_space":    (0.13, "diff/tap.11", "magic"),
+    "tap_area":            (0.07011, "nsd.10b", "magic"),
+    "nwell_width":         (0.84, "nwell.1", "klayout"),
+    "nwell_space":         (1.27, "nwell.2a", "klayout"),
+    "poly_width":          (0.15, "poly.1a", "klayout"),
+    "poly_space":          (0.21, "poly.2", "klayout"),
+    "poly_diff_space":     (0.075, "poly.4", "magic"),
+    "diff_past_gate":      (0.25, "poly.7", "magic"),
+    "poly_past_diff":      (0.13, "poly.8", "magic"),
+    "implant_width":       (0.38, "nsdm.2", "klayout"),
+    "implant_space":       (0.38, "nsdm.1", "klayout"),
+    "implant_enclose":     (0.125, "psd.5a", "magic"),
+    "npc_width":           (0.27, "npc.1", "klayout"),
+    "npc_space":           (0.27, "npc.2", "klayout"),
+    "npc_diff_licon_space": (0.09, "licon.4", "klayout"),
+    "licon":               (0.17, "licon.3", "klayout"),
+    "licon_space":         (0.17, "licon.2", "klayout"),
+    "diff_licon_enclose":  (0.04, "licon.5a", "magic"),
+    "diff_licon_enclose_dir": (0.06, "licon.5c", "magic"),
+    "tap_licon_enclose_dir": (0.12, "licon.7", "magic"),
+    "poly_licon_enclose":  (0.05, "licon.8", "magic"),
+    "poly_licon_enclose_dir": (0.08, "licon.8a", "magic"),
+    "licon_gate_space":    (0.055, "licon.11", "magic"),
+    "polycon_diff_space":  (0.19, "licon.14", "magic"),
+    "polycon_pdiff_space": (0.235, "licon.9 + psdm.5a", "magic"),
+    "li_width":            (0.17, "li.1", "klayout"),
+    "li_space":            (0.17, "li.3", "klayout"),
+    "li_licon_enclose_dir": (0.08, "li.5", "klayout"),
+    "li_area":             (0.0561, "li.6", "klayout"),
+    "mcon":                (0.17, "ct.1_a", "klayout"),
+    "mcon_space":          (0.19, "ct.2", "klayout"),
+    "m1_width":            (0.14, "m1.1", "klayout"),
+    "m1_space":            (0.14, "m1.2", "klayout"),
+    "m1_mcon_enclose":     (0.03, "791_m1.4", "klayout"),
+    "m1_mcon_enclose_dir": (0.06, "m1.5", "klayout"),
+    "m1_area":             (0.083, "m1.6", "klayout"),
+    "via":                 (0.15, "via.1a_a", "klayout"),
+    "via_space":           (0.17, "via.2", "klayout"),
+    "m1_via_enclose":      (0.055, "via.4a", "klayout"),
+    "m1_via_enclose_dir":  (0.085, "via.5a", "klayout"),
+    "m2_width":            (0.14, "m2.1", "klayout"),
+    "m2_space":            (0.14, "m2.2", "klayout"),
+    "m2_via_enclose":      (0.055, "m2.4", "klayout"),
+    "m2_via_enclose_dir":  (0.085, "m2.5", "klayout"),
+    "m2_area":             (0.0676, "m2.6", "klayout"),
+}
+
+# The layers a primitive draws, by the names of the kit's layer properties.
+DRAWN = ["nwell.drawing", "diff.drawing", "tap.drawing", "poly.drawing", "npc.drawing", "nsdm.drawing",
+         "psdm.drawing", "licon1.drawing", "li1.drawing", "mcon.drawing", "met1.drawing", "via.drawing",
+         "met2.drawing", "li1.label", "met1.label", "met2.label", "met1.pin", "met2.pin"]
+
+# Devices: the kit's model name, the implant of the channel and of its body tie, whether it
+# sits in an n-well, and the least drawn width and length of the kit's model bins
+# (sky130_fd_pr__nfet_01v8 and __pfet_01v8 in libs.tech/combined/continuous/models_fet.spice).
+DEVICES = {
+    "nfet_01v8": {"model": "sky130_fd_pr__nfet_01v8", "implant": "nsdm", "tie": "psdm", "nwell": False,
+                  "w_min": 0.42, "l_min": 0.15},
+    "pfet_01v8": {"model": "sky130_fd_pr__pfet_01v8", "implant": "psdm", "tie": "nsdm", "nwell": True,
+                  "w_min": 0.42, "l_min": 0.15},
+}
+
+
+def rule(name):
+    """A rule's value in database units."""
+    return nm(RULES[name][0])
+
+
+def nm(um):
+    """um -> database units, exactly."""
+    return int(round(um / DBU))
+
+
+def layer(name):
+    return LAYERS[name]
+
+
+def device(name):
+    if name not in DEVICES:
+        raise BadArgument("dev", f"'{name}' is not a device of this kit; known: {', '.join(sorted(DEVICES))}")
+    return DEVICES[name]
+
+
+def size(argument, value, least):
+    """A width or length in um: a number, at least the kit's least, on the 0.005 um grid."""
+    try:
+        value = float(value)
+    except (TypeError, ValueError):
+        raise BadArgument(argument, f"'{value}' is not a number of um") from None
+    if not value == value or value < least:
+        raise BadArgument(argument, f"{value:g} um is under the kit's minimum of {least:g} um")
+    if nm(value) % GRID:
+        raise BadArgument(argument, f"{value:g} um is off the 0.005 um grid")
+    return value
