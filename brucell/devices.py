@@ -32,10 +32,10 @@ def up(value, step=10):
 
 @dataclass
 class Row:
-    """What the row drew: where each finger's gate lies, for the record and the tests."""
-    gates: list = field(default_factory=list)     # (device letter, net, x1, x2) in nm
-    width: int = 0
-    height: int = 0
+    """What the row drew, in nm: each finger's gate, the outline and the tracks, for the ports."""
+    gates: list = field(default_factory=list)     # (device letter, net, x1, x2)
+    box: tuple = ()                               # (left, bottom, right, top) of the rails
+    tracks: dict = field(default_factory=dict)    # top and gate: {net: y}; x: (from, to); rail: (bottom y, top y)
 
 
 def geometry(l):
@@ -198,7 +198,6 @@ def mos_row(d, dev, w, l, items, top_nets, gate_nets, rail_net, rail_up):
         d.rect("nwell.drawing", outer_lo - margin, rail_bottom - TAP // 2 - margin,
                outer_hi + margin, rail_top + TAP // 2 + margin)
 
-    row.width, row.height = outer_hi - outer_lo, rail_top - rail_bottom
     row.box = (outer_lo, rail_bottom - RAIL // 2, outer_hi, rail_top + RAIL // 2)
     row.tracks = {"top": top_y, "gate": gate_y, "x": (track_lo, track_hi), "rail": (rail_bottom, rail_top)}
     return row

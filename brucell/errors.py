@@ -5,5 +5,5 @@ class BadArgument(ValueError):
     def __init__(self, argument, problem):
         self.argument = argument
         self.problem = problem
-        flag = f"-{argument}" if len(argument) == 1 else f"--{argument.replace('_', '-')}"
+        flag = "-o" if argument == "o" else f"--{argument.replace('_', '-')}"   # -o is the one short option
         super().__init__(f"{flag}: {problem}")

@@ -72,8 +72,8 @@ def pair(dev="nfet_01v8", w=4, l=1, fingers=4, pattern="ABBA", dummies=1, out=No
     over all 2 x fingers. Dummy fingers at each end have gate and outer diffusion on B.
     """
     kind = tech.device(dev)
-    w = tech.size("w", w, kind["w_min"])
-    l = tech.size("l", l, kind["l_min"])
+    w = tech.size("w", w, kind["w_min"], kind["w_max"])
+    l = tech.size("l", l, kind["l_min"], kind["l_max"])
     fingers = _count("fingers", fingers, 1)
     dummies = _count("dummies", dummies, 0)
     letters = patterns.pair_letters(pattern, fingers)
@@ -102,8 +102,8 @@ def mirror(dev="pfet_01v8", ratio="1:2:2", pattern="common-centroid", w=2, l=2, 
     units = patterns.parse_ratio(ratio)
     if pattern not in ("common-centroid", "cc"):
         raise BadArgument("pattern", f"'{pattern}' is not a mirror pattern; known: common-centroid")
-    w = tech.size("w", w, kind["w_min"])
-    l = tech.size("l", l, kind["l_min"])
+    w = tech.size("w", w, kind["w_min"], kind["w_max"])
+    l = tech.size("l", l, kind["l_min"], kind["l_max"])
     fingers = _count("fingers", fingers, 1)
     dummies = _count("dummies", dummies, 0)
     paths = _outputs(out, name)
@@ -126,10 +126,11 @@ def mirror(dev="pfet_01v8", ratio="1:2:2", pattern="common-centroid", w=2, l=2, 
 def _ports(d, row, top, gate):
     """Label each port on its met2 track, and the body on the upper rail, in the top cell."""
     x1, x2 = row.tracks["x"]
+    middle = (x1 + x2) // 2 // tech.GRID * tech.GRID
+    half = devices.TRACK // 2
     for net in top + gate:
         y = row.tracks["top"][net] if net in top else row.tracks["gate"][net]
-        half = devices.TRACK // 2
-        d.label("met2", net, (x1 + x2) // 2 // tech.GRID * tech.GRID, y, (x1, y - half, x2, y + half))
-    lo, hi, _, top_rail = row.box[0], row.tracks["rail"][0], row.box[2], row.tracks["rail"][1]
-    half = devices.RAIL // 2
-    d.label("met1", "B", (lo + row.box[2]) // 2 // tech.GRID * tech.GRID, top_rail, (lo, top_rail - half, row.box[2], top_rail + half))
+        d.label("met2", net, middle, y, (x1, y - half, x2, y + half))
+    left, _, right, _ = row.box
+    rail, half = row.tracks["rail"][1], devices.RAIL // 2
+    d.label("met1", "B", (left + right) // 2 // tech.GRID * tech.GRID, rail, (left, rail - half, right, rail + half))

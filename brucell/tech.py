@@ -73,11 +73,13 @@ DRAWN = ["nwell.drawing", "diff.drawing", "tap.drawing", "poly.drawing", "npc.dr
 # Devices: the kit's model name, the implant of the channel and of its body tie, whether it
 # sits in an n-well, and the least drawn width and length of the kit's model bins
 # (sky130_fd_pr__nfet_01v8 and __pfet_01v8 in libs.tech/combined/continuous/models_fet.spice).
+# The longest bin ends at 20.2 um, so l_max is 20 um; w_max, 100 um a finger, is brucell's own
+# bound (the bins reach 1 mm, which no row of fingers needs).
 DEVICES = {
     "nfet_01v8": {"model": "sky130_fd_pr__nfet_01v8", "implant": "nsdm", "tie": "psdm", "nwell": False,
-                  "w_min": 0.42, "l_min": 0.15},
+                  "w_min": 0.42, "l_min": 0.15, "w_max": 100, "l_max": 20},
     "pfet_01v8": {"model": "sky130_fd_pr__pfet_01v8", "implant": "psdm", "tie": "nsdm", "nwell": True,
-                  "w_min": 0.42, "l_min": 0.15},
+                  "w_min": 0.42, "l_min": 0.15, "w_max": 100, "l_max": 20},
 }
 
 
@@ -101,14 +103,18 @@ def device(name):
     return DEVICES[name]
 
 
-def size(argument, value, least):
-    """A width or length in um: a number, at least the kit's least, on the 0.005 um grid."""
+def size(argument, value, least, most):
+    """A width or length in um: a number from least to most, on the 0.005 um grid."""
     try:
         value = float(value)
     except (TypeError, ValueError):
         raise BadArgument(argument, f"'{value}' is not a number of um") from None
-    if not value == value or value < least:
+    if value != value:
+        raise BadArgument(argument, "is not a number of um")
+    if value < least:
         raise BadArgument(argument, f"{value:g} um is under the kit's minimum of {least:g} um")
+    if value > most:
+        raise BadArgument(argument, f"{value:g} um is over the most a finger may have, {most:g} um")
     if nm(value) % GRID:
         raise BadArgument(argument, f"{value:g} um is off the 0.005 um grid")
     return value

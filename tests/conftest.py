@@ -1,0 +1,14 @@
+import pytest
+
+import brucell
+
+
+@pytest.fixture(scope="session")
+def drawn(tmp_path_factory):
+    """Cells drawn once for the session: name -> brucell Cell, in a folder of the session's own."""
+    out = tmp_path_factory.mktemp("cells") / "gds"
+    return {
+        "abba": brucell.pair(dev="nfet_01v8", w=4, l=1, fingers=4, pattern="ABBA", dummies=1, out=out, name="abba"),
+        "abab": brucell.pair(dev="nfet_01v8", w=4, l=1, fingers=4, pattern="ABAB", dummies=1, out=out, name="abab"),
+        "mirror": brucell.mirror(dev="pfet_01v8", ratio="1:2:2", pattern="common-centroid", out=out, name="mirror"),
+    }
