@@ -161,7 +161,7 @@ def mos_row(d, dev, w, l, items, top_nets, gate_nets, rail_net, rail_up):
 
     # npc over every gate contact
     heads = [(x1 + L // 2) // tech.GRID * tech.GRID for _, x1, _ in gates]
-    npc = 100
+    npc = R("npc_enclose")
     d.rect("npc.drawing", min(heads) - HALF_LICON - npc, head_lo - npc, max(heads) + HALF_LICON + npc, head_hi + npc)
 
     # straps: diode nets inside, the body outside, at both ends

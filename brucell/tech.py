@@ -2,7 +2,9 @@
 
 Each rule is (value in um, the rule's name in the kit's deck, the deck). 'klayout' is the
 kit's KLayout deck (sky130A_mr.drc); 'magic' is the kit's Magic technology file
-(sky130A.tech, style drc(full)), which holds the rules that the KLayout deck does not.
+(sky130A.tech, style drc(full)), which holds the rules that the KLayout deck does not;
+'magic output' is a layer that the Magic technology grows when it writes GDS (implants and
+npc), which no deck checks: brucell draws them as Magic would.
 Layer numbers come from brucell/layers.py, generated from the kit's KLayout layer properties.
 """
 
@@ -29,10 +31,11 @@ RULES = {
     "poly_past_diff":      (0.13, "poly.8", "magic"),
     "implant_width":       (0.38, "nsdm.2", "klayout"),
     "implant_space":       (0.38, "nsdm.1", "klayout"),
-    "implant_enclose":     (0.125, "psd.5a", "magic"),
+    "implant_enclose":     (0.125, "baseNSDM", "magic output"),
     "npc_width":           (0.27, "npc.1", "klayout"),
     "npc_space":           (0.27, "npc.2", "klayout"),
     "npc_diff_licon_space": (0.09, "licon.4", "klayout"),
+    "npc_enclose":         (0.1, "NPC", "magic output"),
     "licon":               (0.17, "licon.3", "klayout"),
     "licon_space":         (0.17, "licon.2", "klayout"),
     "diff_licon_enclose":  (0.04, "licon.5a", "magic"),
