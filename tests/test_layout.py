@@ -68,7 +68,7 @@ def test_the_net_record_holds_every_port(drawn):
 def test_the_spice_lists_each_device_and_the_dummies(drawn):
     text = drawn["abba"].spice.read_text()
     assert ".subckt abba DA DB GA GB S B" in text
-    assert "XA DA GA S B sky130_fd_pr__nfet_01v8 W=4 L=1 m=4" in text
+    assert text.count("DA GA S B sky130_fd_pr__nfet_01v8 W=4 L=1\n") == 4
     assert text.count("XDUM") == 2
 
 

@@ -1,0 +1,60 @@
+# brucell. `make` installs .venv and builds every layout and netlist into build/; `make test` tests and signs off.
+
+SHELL := bash
+.SHELLFLAGS := -eu -o pipefail -c
+.DELETE_ON_ERROR:
+
+PYTHON ?= python3.11
+SIGNOFF ?= signoff
+VENV := .venv
+BRU := $(VENV)/bin/bru
+SOURCES := $(wildcard brucell/*.py) $(wildcard schematics/*.j2)
+
+# The sized cells: one name in CELLS and one line of bru arguments each.
+# The cell's files take its name; a cell named apart from its command passes --name.
+# pair and mirror are the brief's example commands; the others take each primitive to other
+# devices, the kit's least sizes, a broken diffusion (ABAB), no dummies and four branches.
+CELLS := pair mirror pair_pmos pair_min pair_interleaved mirror_nmos mirror_min mirror_four
+bru.pair := pair --dev nfet_01v8 --w 4 --l 1 --fingers 4 --pattern ABBA --dummies 1
+bru.mirror := mirror --dev pfet_01v8 --ratio 1:2:2 --pattern common-centroid
+bru.pair_pmos := pair --dev pfet_01v8 --w 2 --l 0.5 --fingers 2 --pattern ABBA --dummies 1 --name pair_pmos
+bru.pair_min := pair --dev nfet_01v8 --w 0.42 --l 0.15 --fingers 1 --pattern AB --dummies 1 --name pair_min
+bru.pair_interleaved := pair --dev nfet_01v8 --w 1 --l 0.5 --fingers 2 --pattern ABAB --dummies 2 --name pair_interleaved
+bru.mirror_nmos := mirror --dev nfet_01v8 --ratio 1:4 --w 1 --l 1 --fingers 2 --name mirror_nmos
+bru.mirror_min := mirror --dev nfet_01v8 --ratio 1:1 --w 0.42 --l 0.15 --fingers 1 --name mirror_min
+bru.mirror_four := mirror --dev pfet_01v8 --ratio 2:1:3:1 --w 1 --l 0.5 --fingers 1 --dummies 0 --name mirror_four
+
+CONFIGS := signoff/prims.toml signoff/wien.toml
+
+GDS := $(CELLS:%=build/gds/%.gds)
+NETS := $(CELLS:%=build/gds/%.nets.json)
+SPICE := $(CELLS:%=build/spice/%.spice)
+
+.PHONY: all test clean
+all: $(GDS) $(NETS) $(SPICE)
+
+# Stamped by touch, since pip leaves bru older than pyproject.toml when nothing changed.
+$(BRU): pyproject.toml
+	$(PYTHON) -m venv $(VENV)
+	$(VENV)/bin/pip install -e '.[test]'
+	touch $@
+
+# One bru run writes all three files of a cell. The Makefile holds the sizes, so it is a source too.
+build/gds/%.gds build/gds/%.nets.json build/spice/%.spice: $(SOURCES) Makefile $(BRU)
+	$(if $(bru.$*),,$(error no bru arguments for cell $*: add bru.$* to the Makefile))
+	$(BRU) $(bru.$*)
+
+# Only a last line of SIGNOFF PASS is signed off. OPEN (all that fails is pending) exits 0 and passes here.
+# FAIL, ERROR, a crash or no verdict fails; both configurations run, so one failure does not hide the other.
+test: all
+	$(VENV)/bin/pytest -q
+	status=0; \
+	for config in $(CONFIGS); do \
+	  out=build/$$(basename $$config .toml).verdict; \
+	  if $(SIGNOFF) run $$config | tee $$out && tail -n 1 $$out | grep -Eq '^SIGNOFF (PASS|OPEN)( |$$)'; then :; \
+	  else echo "make test: $$config did not end in SIGNOFF PASS or SIGNOFF OPEN" >&2; status=1; fi; \
+	done; \
+	exit $$status
+
+clean:
+	rm -rf build $(VENV) brucell.egg-info
