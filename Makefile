@@ -21,8 +21,8 @@ bru.pair_pmos := pair --dev pfet_01v8 --w 2 --l 0.5 --fingers 2 --pattern ABBA -
 bru.pair_min := pair --dev nfet_01v8 --w 0.42 --l 0.15 --fingers 1 --pattern AB --dummies 1 --name pair_min
 bru.pair_interleaved := pair --dev nfet_01v8 --w 1 --l 0.5 --fingers 2 --pattern ABAB --dummies 2 --name pair_interleaved
 bru.mirror_nmos := mirror --dev nfet_01v8 --ratio 1:4 --w 1 --l 1 --fingers 2 --name mirror_nmos
-bru.mirror_min := mirror --dev nfet_01v8 --ratio 1:1 --w 0.42 --l 0.15 --fingers 1 --name mirror_min
-bru.mirror_four := mirror --dev pfet_01v8 --ratio 2:1:3:1 --w 1 --l 0.5 --fingers 1 --dummies 0 --name mirror_four
+bru.mirror_min := mirror --dev nfet_01v8 --ratio 1:1 --w 0.42 --l 0.15 --fingers 2 --name mirror_min
+bru.mirror_four := mirror --dev pfet_01v8 --ratio 2:1:3:1 --w 1 --l 0.5 --fingers 2 --dummies 0 --name mirror_four
 
 CONFIGS := signoff/prims.toml signoff/wien.toml
 

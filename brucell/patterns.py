@@ -40,23 +40,23 @@ def parse_ratio(text):
     return [int(part) for part in parts]
 
 
-def centroid_units(ratio):
-    """Unit letters in one row with a common centroid: 1:2:2 -> BCACB.
+def centroid_fingers(ratio, fingers):
+    """Finger letters of a mirror in one row, common centroid: 1:2:2 at 2 fingers a unit -> CCBBAABBCC.
 
-    Each device puts half its units on each side, taken in turn, mirrored about the
-    centre; the odd units stand in the middle. Only one odd count keeps every centroid
-    on the centre exactly.
+    Each device puts half its fingers on each side of the centre, mirrored, the first
+    device (the input) innermost and each device's fingers side by side, so that they
+    share their diffusion. A device with an odd count of fingers needs the centre, and
+    only one can have it: with two or more the centroids cannot agree, and that fails.
     """
     letters = [chr(ord("A") + index) for index in range(len(ratio))]
-    halves = {letter: count // 2 for letter, count in zip(letters, ratio)}
-    left = []
-    while any(halves.values()):
-        for letter in letters:
-            if halves[letter]:
-                left.append(letter)
-                halves[letter] -= 1
-    middle = [letter for letter, count in zip(letters, ratio) if count % 2]
-    return "".join(left + middle + left[::-1])
+    counts = [units * fingers for units in ratio]
+    odd = [letter for letter, count in zip(letters, counts) if count % 2]
+    if len(odd) > 1:
+        raise BadArgument("ratio", f"{':'.join(map(str, ratio))} at {fingers} fingers a unit gives "
+                                   f"{', '.join(map(str, counts))} fingers: {len(odd)} devices with an odd count cannot "
+                                   "share one centre; take an even number of --fingers")
+    left = "".join(letter * (count // 2) for letter, count in reversed(list(zip(letters, counts))))
+    return left + "".join(odd) + left[::-1]
 
 
 @dataclass

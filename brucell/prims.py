@@ -95,7 +95,7 @@ def mirror(dev="pfet_01v8", ratio="1:2:2", pattern="common-centroid", w=2, l=2, 
     """A current mirror: IN (diode: drain and every gate), OUT1, OUT2, ... on a common source S, body B.
 
     ratio counts units of each device, the first the input; each unit is fingers fingers
-    of w by l um. The units stand in one row in common centroid; dummies at each end have
+    of w by l um. The fingers stand in one row in common centroid; dummies at each end have
     gate and both diffusions on S.
     """
     kind = tech.device(dev)
@@ -106,10 +106,9 @@ def mirror(dev="pfet_01v8", ratio="1:2:2", pattern="common-centroid", w=2, l=2, 
     l = tech.size("l", l, kind["l_min"], kind["l_max"])
     fingers = _count("fingers", fingers, 1)
     dummies = _count("dummies", dummies, 0)
+    letters = patterns.centroid_fingers(units, fingers)
     paths = _outputs(out, name)
 
-    order = patterns.centroid_units(units)
-    letters = "".join(letter * fingers for letter in order)
     outputs = [f"OUT{k}" for k in range(1, len(units))]
     drains = ["IN"] + outputs
     terminals = {chr(ord("A") + k): ("S", net) for k, net in enumerate(drains)}

@@ -21,13 +21,24 @@ def test_a_pattern_that_cannot_give_equal_devices_fails():
 
 
 def test_ratio_1_2_2_stands_in_common_centroid():
-    assert patterns.centroid_units([1, 2, 2]) == "BCACB"
+    assert patterns.centroid_fingers([1, 2, 2], 2) == "CCBBAABBCC"
 
 
-def test_centroid_units_of_a_larger_ratio_are_mirrored():
-    order = patterns.centroid_units([2, 4, 4])
-    assert order == order[::-1]
-    assert sorted(order) == sorted("AABBBBCCCC")
+def centres(row):
+    return {letter: sum(at for at, x in enumerate(row) if x == letter) / row.count(letter) for letter in set(row)}
+
+
+@pytest.mark.parametrize("ratio, fingers", [([1, 1], 2), ([1, 4], 1), ([4, 1], 1), ([2, 1, 3, 1], 2), ([3, 2], 1), ([2, 3], 1)])
+def test_every_device_of_a_mirror_shares_the_centre(ratio, fingers):
+    row = patterns.centroid_fingers(ratio, fingers)
+    assert sorted(row) == sorted("".join(chr(65 + k) * n * fingers for k, n in enumerate(ratio)))
+    assert len(set(centres(row).values())) == 1, row
+
+
+@pytest.mark.parametrize("ratio", [[1, 1], [1, 2, 3], [3, 2, 1]])
+def test_two_odd_finger_counts_cannot_share_a_centre(ratio):
+    with pytest.raises(BadArgument, match="ratio"):
+        patterns.centroid_fingers(ratio, 1)
 
 
 @pytest.mark.parametrize("text", ["1-2-2", "1:x:2", "0:2:2", "1:2:", "", "1", "1:-2:2", "1.5:2:2"])
