@@ -88,12 +88,12 @@ def mos_row(d, dev, w, l, items, top_nets, gate_nets, rail_net, rail_up):
     enc = R("diff_licon_enclose_dir")
     count = (W - 2 * enc - LICON) // (LICON + R("licon_space")) + 1
     span = count * LICON + (count - 1) * R("licon_space")
-    y0 = (W - span) // 2 // tech.GRID * tech.GRID
+    y0 = tech.snap((W - span) // 2)
     licons = [y0 + k * (LICON + R("licon_space")) for k in range(count)]
     li_lo, li_hi = licons[0] - R("li_licon_enclose_dir"), licons[-1] + LICON + R("li_licon_enclose_dir")
     mcount = (li_hi - li_lo - MCON) // (MCON + R("mcon_space")) + 1
     mspan = mcount * MCON + (mcount - 1) * R("mcon_space")
-    m0 = li_lo + (li_hi - li_lo - mspan) // 2 // tech.GRID * tech.GRID
+    m0 = li_lo + tech.snap((li_hi - li_lo - mspan) // 2)
     mcons = [m0 + k * (MCON + R("mcon_space")) for k in range(mcount)]
     stripe_lo = mcons[0] - R("m1_mcon_enclose_dir")
 
@@ -105,7 +105,7 @@ def mos_row(d, dev, w, l, items, top_nets, gate_nets, rail_net, rail_up):
     rail_bottom = -up(-gate_last + HALF_VIA + R("m1_via_enclose_dir") + R("m1_space") + RAIL // 2, 50)
 
     for net, x1, x2 in regions:
-        c = (x1 + x2) // 2 // tech.GRID * tech.GRID
+        c = tech.snap((x1 + x2) // 2)
         for y in licons:
             d.rect("licon1.drawing", c - HALF_LICON, y, c + HALF_LICON, y + LICON, net)
         d.rect("li1.drawing", c - HALF_LICON, li_lo, c + HALF_LICON, li_hi, net)
@@ -124,7 +124,7 @@ def mos_row(d, dev, w, l, items, top_nets, gate_nets, rail_net, rail_up):
     head_lo = head_hi - LICON
     pad_lo = head_lo - R("li_licon_enclose_dir") - 40    # li pad a little longer, for li.6
     for item, x1, x2 in gates:
-        c = (x1 + L // 2) // tech.GRID * tech.GRID
+        c = tech.snap(x1 + L // 2)
         net = item.net
         d.rect("poly.drawing", x1, head_lo - R("poly_licon_enclose_dir"), x2, W + up(R("poly_past_diff"), 50), net)
         if L < head:
@@ -150,24 +150,24 @@ def mos_row(d, dev, w, l, items, top_nets, gate_nets, rail_net, rail_up):
             continue
         net = zone[0][0].net
         lo, hi = zone[0][1], zone[-1][2]
-        xs = [(x1 + L // 2) // tech.GRID * tech.GRID for _, x1, _ in zone]
+        xs = [tech.snap(x1 + L // 2) for _, x1, _ in zone]
         for rnet, x1, x2 in regions:
             if rnet == net and x2 >= lo - sd and x1 <= hi + sd:
-                rc = (x1 + x2) // 2 // tech.GRID * tech.GRID
+                rc = tech.snap((x1 + x2) // 2)
                 xs.append(rc)
                 d.rect("li1.drawing", rc - HALF_LICON, pad_lo, rc + HALF_LICON, li_lo, net)
         d.rect("li1.drawing", min(xs) - HALF_LICON, pad_lo, max(xs) + HALF_LICON,
                head_hi + R("li_licon_enclose_dir"), net)
 
     # npc over every gate contact
-    heads = [(x1 + L // 2) // tech.GRID * tech.GRID for _, x1, _ in gates]
+    heads = [tech.snap(x1 + L // 2) for _, x1, _ in gates]
     npc = R("npc_enclose")
     d.rect("npc.drawing", min(heads) - HALF_LICON - npc, head_lo - npc, max(heads) + HALF_LICON + npc, head_hi + npc)
 
     # straps: diode nets inside, the body outside, at both ends
     diodes = [net for net in gate_nets if net in top_y]
-    first = (regions[0][1] + regions[0][2]) // 2 // tech.GRID * tech.GRID - STRIPE // 2
-    last = (regions[-1][1] + regions[-1][2]) // 2 // tech.GRID * tech.GRID + STRIPE // 2
+    first = tech.snap((regions[0][1] + regions[0][2]) // 2) - STRIPE // 2
+    last = tech.snap((regions[-1][1] + regions[-1][2]) // 2) + STRIPE // 2
     step = STRIPE + R("m1_space")
     straps = {}
     for k, net in enumerate(diodes + [rail_net]):
@@ -212,14 +212,14 @@ def body_tie(d, kind, x1, x2, y, net):
     pitch = LICON + R("licon_space")
     inner = x2 - x1 - 2 * R("tap_licon_enclose_dir")
     count = (inner - LICON) // pitch + 1
-    first = x1 + (x2 - x1 - (count * LICON + (count - 1) * R("licon_space"))) // 2 // tech.GRID * tech.GRID
+    first = x1 + tech.snap((x2 - x1 - (count * LICON + (count - 1) * R("licon_space"))) // 2)
     for k in range(count):
         d.rect("licon1.drawing", first + k * pitch, y - HALF_LICON, first + k * pitch + LICON, y + HALF_LICON, net)
     li1, li2 = first - R("li_licon_enclose_dir"), first + (count - 1) * pitch + LICON + R("li_licon_enclose_dir")
     d.rect("li1.drawing", li1, y - HALF_LICON, li2, y + HALF_LICON, net)
     mpitch = MCON + R("mcon_space")
     mcount = (li2 - li1 - MCON) // mpitch + 1
-    mfirst = li1 + (li2 - li1 - (mcount * MCON + (mcount - 1) * R("mcon_space"))) // 2 // tech.GRID * tech.GRID
+    mfirst = li1 + tech.snap((li2 - li1 - (mcount * MCON + (mcount - 1) * R("mcon_space"))) // 2)
     for k in range(mcount):
         d.rect("mcon.drawing", mfirst + k * mpitch, y - MCON // 2, mfirst + k * mpitch + MCON, y + MCON // 2, net)
     d.rect("met1.drawing", x1, y - RAIL // 2, x2, y + RAIL // 2, net)

@@ -125,11 +125,11 @@ def mirror(dev="pfet_01v8", ratio="1:2:2", pattern="common-centroid", w=2, l=2, 
 def _ports(d, row, top, gate):
     """Label each port on its met2 track, and the body on the upper rail, in the top cell."""
     x1, x2 = row.tracks["x"]
-    middle = (x1 + x2) // 2 // tech.GRID * tech.GRID
+    middle = tech.snap((x1 + x2) // 2)
     half = devices.TRACK // 2
     for net in top + gate:
         y = row.tracks["top"][net] if net in top else row.tracks["gate"][net]
         d.label("met2", net, middle, y, (x1, y - half, x2, y + half))
     left, _, right, _ = row.box
     rail, half = row.tracks["rail"][1], devices.RAIL // 2
-    d.label("met1", "B", (left + right) // 2 // tech.GRID * tech.GRID, rail, (left, rail - half, right, rail + half))
+    d.label("met1", "B", tech.snap((left + right) // 2), rail, (left, rail - half, right, rail + half))

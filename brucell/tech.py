@@ -68,11 +68,6 @@ RULES = {
     "m2_area":             (0.0676, "m2.6", "klayout"),
 }
 
-# The layers a primitive draws, by the names of the kit's layer properties.
-DRAWN = ["nwell.drawing", "diff.drawing", "tap.drawing", "poly.drawing", "npc.drawing", "nsdm.drawing",
-         "psdm.drawing", "licon1.drawing", "li1.drawing", "mcon.drawing", "met1.drawing", "via.drawing",
-         "met2.drawing", "li1.label", "met1.label", "met2.label", "met1.pin", "met2.pin"]
-
 # Devices: the kit's model name, the implant of the channel and of its body tie, whether it
 # sits in an n-well, and the least drawn width and length of the kit's model bins
 # (sky130_fd_pr__nfet_01v8 and __pfet_01v8 in libs.tech/combined/continuous/models_fet.spice).
@@ -84,6 +79,11 @@ DEVICES = {
     "pfet_01v8": {"model": "sky130_fd_pr__pfet_01v8", "implant": "psdm", "tie": "nsdm", "nwell": True,
                   "w_min": 0.42, "l_min": 0.15, "w_max": 100, "l_max": 20},
 }
+
+
+def snap(value):
+    """Down to the manufacturing grid, in database units."""
+    return value // GRID * GRID
 
 
 def rule(name):

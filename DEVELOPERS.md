@@ -35,7 +35,7 @@ The repository's layout is in "brucell: architecture", section 5:
 
     brucell/      the library: tech, devices, patterns, prims, route, check, blocks/wien, sizing, trim, bench, views, cli
     schematics/   Jinja2 SPICE templates of every cell
-    benches/      Jinja2 deck templates and their post scripts
+    benches/      ngspice decks of the own rows (plain decks so far; Jinja2 templates and post scripts where a bench needs them)
     signoff/      wien.toml, wien-full.toml, prims.toml, copies of the lock, pending
     tests/        pytest; tests/cases (inputs the project writes), tests/fixtures (taken from elsewhere), tests/faults (patches)
     docs/         study.md, datasheet.md, review.md (the project's review table)
