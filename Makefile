@@ -14,15 +14,16 @@ SOURCES := $(wildcard brucell/*.py) $(wildcard schematics/*.j2)
 # The cell's files take its name; a cell named apart from its command passes --name.
 # pair and mirror are the brief's example commands; the others take each primitive to other
 # devices, the kit's least sizes, a broken diffusion (ABAB), no dummies and four branches.
-CELLS := pair mirror pair_pmos pair_min pair_interleaved mirror_nmos mirror_min mirror_four
+CELLS := pair mirror pair_ota pair_pmos pair_min pair_interleaved mirror_nmos mirror_min mirror_four
 bru.pair := pair --dev nfet_01v8 --w 4 --l 1 --fingers 4 --pattern ABBA --dummies 1
 bru.mirror := mirror --dev pfet_01v8 --ratio 1:2:2 --pattern common-centroid
-bru.pair_pmos := pair --dev pfet_01v8 --w 2 --l 0.5 --fingers 2 --pattern ABBA --dummies 1 --name pair_pmos
+bru.pair_ota := pair --dev nfet_01v8 --w 4 --l 1 --fingers 4 --pattern ABBABAAB --dummies 2 --name pair_ota
+bru.pair_pmos := pair --dev pfet_01v8 --w 2 --l 0.5 --fingers 4 --pattern ABBA --dummies 1 --name pair_pmos
 bru.pair_min := pair --dev nfet_01v8 --w 0.42 --l 0.15 --fingers 1 --pattern AB --dummies 1 --name pair_min
 bru.pair_interleaved := pair --dev nfet_01v8 --w 1 --l 0.5 --fingers 2 --pattern ABAB --dummies 2 --name pair_interleaved
 bru.mirror_nmos := mirror --dev nfet_01v8 --ratio 1:4 --w 1 --l 1 --fingers 2 --name mirror_nmos
-bru.mirror_min := mirror --dev nfet_01v8 --ratio 1:1 --w 0.42 --l 0.15 --fingers 2 --name mirror_min
-bru.mirror_four := mirror --dev pfet_01v8 --ratio 2:1:3:1 --w 1 --l 0.5 --fingers 2 --dummies 0 --name mirror_four
+bru.mirror_min := mirror --dev nfet_01v8 --ratio 1:1 --w 0.42 --l 0.15 --fingers 4 --name mirror_min
+bru.mirror_four := mirror --dev pfet_01v8 --ratio 2:1:3:1 --w 1 --l 0.5 --fingers 4 --dummies 0 --name mirror_four
 
 CONFIGS := signoff/prims.toml signoff/wien.toml
 

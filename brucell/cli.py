@@ -1,10 +1,32 @@
-"""bru: the command of brucell. Each subcommand is the call of the same name: `bru pair ...` is brucell.pair(...)."""
-
 import argparse
 import sys
 
 from . import prims
 from .errors import BadArgument
+
+ROW = "the row, dummies included, at most 1 mm long"
+
+FILES = f"""\
+files written (OUT is the -o folder, {prims.DEFAULT_OUT} by default, and CELL is --name):
+  OUT/CELL.gds              layout
+  OUT/CELL.nets.json        net record: each segment, diffusion, pin and dummy with its net
+  OUT/../spice/CELL.spice   subcircuit"""
+
+PAIR_PORTS = """\
+ports:
+  DA DB   drains of devices A and B
+  GA GB   gates of devices A and B
+  S       common source
+  B       body
+"""
+
+MIRROR_PORTS = """\
+ports:
+  IN                input, diode-connected (its drain ties every gate)
+  OUT1 OUT2 ...     outputs, one for each part of the ratio after the first
+  S                 common source
+  B                 body
+"""
 
 
 class Parser(argparse.ArgumentParser):
@@ -14,30 +36,42 @@ class Parser(argparse.ArgumentParser):
         sys.exit(2)
 
 
+class Help(argparse.ArgumentDefaultsHelpFormatter, argparse.RawDescriptionHelpFormatter):
+    """Defaults after each option, and the epilog's tables as written."""
+
+
 def parser():
-    top = Parser(prog="bru", description="SKY130 layout primitives on klayout.db.")
+    top = Parser(prog="bru", description="SKY130 layout primitives on klayout.db. Each command is the brucell "
+                                         "call of the same name: bru pair is brucell.pair.")
     commands = top.add_subparsers(dest="command", required=True, parser_class=Parser)
 
-    pair = commands.add_parser("pair", help="a differential pair in one row: GDS, SPICE and net record")
+    pair = commands.add_parser("pair", help="a differential pair in one row: GDS, SPICE and net record",
+                               formatter_class=Help, epilog=PAIR_PORTS + "\n" + FILES)
     pair.add_argument("--dev", default="nfet_01v8", help="device: nfet_01v8 or pfet_01v8")
     pair.add_argument("--w", default="4", help="width of each finger, um")
     pair.add_argument("--l", default="1", help="gate length, um")
-    pair.add_argument("--fingers", default="4", help="fingers of each device")
-    pair.add_argument("--pattern", default="ABBA", help="letters A and B, tiled over all fingers")
-    pair.add_argument("--dummies", default="1", help="dummy fingers at each end")
-    pair.add_argument("--name", default="pair", help="cell and file name")
-    pair.add_argument("-o", dest="out", default=prims.DEFAULT_OUT, help="output folder of GDS and net record; SPICE goes to its sibling spice/")
+    pair.add_argument("--fingers", default="4", help=f"fingers of each device; {ROW}")
+    pair.add_argument("--pattern", default="ABBA",
+                      help="letters A and B: tiled over units of two fingers that share a drain (ABBA over 4 "
+                           "fingers a device is AA BB BB AA), or the whole row with one letter a finger "
+                           "(2 x fingers letters, e.g. ABBABAAB)")
+    pair.add_argument("--dummies", default="1", help=f"dummy fingers at each end; {ROW}")
+    pair.add_argument("--name", default="pair", help="cell and file name: a letter, then letters, digits and underscores")
+    pair.add_argument("-o", dest="out", default=prims.DEFAULT_OUT,
+                      help="output folder of GDS and net record; SPICE goes to its sibling spice/")
 
-    mirror = commands.add_parser("mirror", help="a ratioed current mirror in one row, common centroid")
+    mirror = commands.add_parser("mirror", help="a ratioed current mirror in one row, common centroid",
+                                 formatter_class=Help, epilog=MIRROR_PORTS + "\n" + FILES)
     mirror.add_argument("--dev", default="pfet_01v8", help="device: nfet_01v8 or pfet_01v8")
     mirror.add_argument("--ratio", default="1:2:2", help="units of the input and of each output, as 1:2:2")
     mirror.add_argument("--pattern", default="common-centroid", help="common-centroid")
     mirror.add_argument("--w", default="2", help="width of each finger, um")
     mirror.add_argument("--l", default="2", help="gate length, um")
-    mirror.add_argument("--fingers", default="2", help="fingers of each unit")
-    mirror.add_argument("--dummies", default="1", help="dummy fingers at each end")
-    mirror.add_argument("--name", default="mirror", help="cell and file name")
-    mirror.add_argument("-o", dest="out", default=prims.DEFAULT_OUT, help="output folder of GDS and net record; SPICE goes to its sibling spice/")
+    mirror.add_argument("--fingers", default="2", help=f"fingers of each unit, so that every device has an even count; {ROW}")
+    mirror.add_argument("--dummies", default=str(prims.MIRROR_DUMMIES), help=f"dummy fingers at each end; {ROW}")
+    mirror.add_argument("--name", default="mirror", help="cell and file name: a letter, then letters, digits and underscores")
+    mirror.add_argument("-o", dest="out", default=prims.DEFAULT_OUT,
+                        help="output folder of GDS and net record; SPICE goes to its sibling spice/")
     return top
 
 

@@ -1,16 +1,7 @@
-"""One row of MOS fingers with shared diffusion, gate contacts on one side and body ties.
-
-From bottom to top the row holds: a body-tie strip (ptap or ntap) under a met1 rail; the
-gate tracks (met2); the gate contacts (poly, licon, li, mcon, met1); the fingers over the
-diffusion; the source/drain tracks (met2); a second body-tie strip and rail. The two rails
-are joined by met1 straps at both ends. A net with both gates and diffusions (a diode)
-gets its own met1 straps, inside the rail straps, from its gate track to its diffusion track.
-Sizes are in database units (1 nm); every rule comes from brucell.tech.
-"""
-
-from dataclasses import dataclass, field
+from dataclasses import asdict, dataclass, field
 
 from . import tech
+from .drawing import um
 from .patterns import DUMMY, Break, Gate, Region
 
 R = tech.rule
@@ -31,9 +22,26 @@ def up(value, step=10):
 
 
 @dataclass
+class Finger:
+    """One drawn gate and the diffusions beside it; lengths in um, areas in um2."""
+    device: str
+    gate: str
+    left: str
+    right: str
+    x1: float
+    x2: float
+    sa: float                 # gate edge to the diffusion's left end
+    sb: float                 # gate edge to its right end
+    left_area: float          # each diffusion shared equally by the gates beside it, as Magic counts it
+    left_perimeter: float
+    right_area: float
+    right_perimeter: float
+
+
+@dataclass
 class Row:
-    """What the row drew, in nm: each finger's gate, the outline and the tracks, for the ports."""
-    gates: list = field(default_factory=list)     # (device letter, net, x1, x2)
+    """What the row drew: its fingers, the outline and the tracks (nm), for the ports and the schematic."""
+    fingers: list = field(default_factory=list)
     box: tuple = ()                               # (left, bottom, right, top) of the rails
     tracks: dict = field(default_factory=dict)    # top and gate: {net: y}; x: (from, to); rail: (bottom y, top y)
 
@@ -48,13 +56,32 @@ def geometry(l):
     return up(sd), head
 
 
-def mos_row(d, dev, w, l, items, top_nets, gate_nets, rail_net, rail_up):
-    """Draw the row of items into the Drawing d.
+def pitch(l):
+    """Finger pitch in nm for a gate length l in um."""
+    L = tech.nm(l)
+    return geometry(L)[0] + L
 
+
+def length(items, l):
+    """Length of a row of items in nm, from its first diffusion to its last."""
+    L = tech.nm(l)
+    sd = geometry(L)[0]
+    gap = up(R("difftap_space"))
+    return sum(sd if isinstance(item, Region) else L if isinstance(item, Gate) else gap for item in items)
+
+
+def mos_row(d, dev, w, l, items, top_nets, gate_nets, rail_net, rail_up, diode=None):
+    """Draw the row of items into the Drawing d, sizes in nm.
+
+    From the bottom up: a body-tie strip under a met1 rail, the gate tracks (met2), the gate
+    contacts, the fingers, the source/drain tracks (met2), a second tie strip and rail; met1
+    straps join the rails at both ends.
     top_nets: the diffusion nets with a met2 track above, in order from the row up.
     gate_nets: the gate nets with a met2 track below, in order from the row down.
     rail_net: the body net, on both rails. rail_up: diffusion nets whose stripes run
     straight into the rails instead of to a track (the body net, where dummies tie to it).
+    diode: a gate net whose diffusions join the gate contacts beside them in li, below the
+    row, so that it needs no track above.
     """
     kind = tech.device(dev)
     W, L = tech.nm(w), tech.nm(l)
@@ -64,23 +91,38 @@ def mos_row(d, dev, w, l, items, top_nets, gate_nets, rail_net, rail_up):
 
     # x of every item, left to right
     x, regions, gates, segments, start = 0, [], [], [], 0
+    placed = []
     for item in items:
         if isinstance(item, Region):
             regions.append((item.net, x, x + sd))
+            placed.append(("region", item, x, x + sd, len(segments)))
             x += sd
         elif isinstance(item, Gate):
             gates.append((item, x, x + L))
+            placed.append(("gate", item, x, x + L, len(segments)))
             x += L
         elif isinstance(item, Break):
             segments.append((start, x))
+            placed.append(("break", item, x, x + gap, None))
             x += gap
             start = x
     segments.append((start, x))
     right = x
+    row.fingers = _fingers(placed, segments, W)
+    for finger in row.fingers:
+        entry = asdict(finger)
+        if finger.device == DUMMY:
+            entry["tie"] = entry.pop("gate")
+            d.note("dummies", entry)
+        else:
+            d.note("fingers", entry)
 
     # diffusion and its implant
     for x1, x2 in segments:
         d.rect("diff.drawing", x1, 0, x2, W)
+    for net, x1, x2 in regions:
+        d.note("regions", {"net": net, "layer": "diff.drawing", "box": [um(x1), 0.0, um(x2), um(W)],
+                           "area": round(um(x2 - x1) * um(W), 6)})
     enclose = R("implant_enclose")
     d.rect(f"{kind['implant']}.drawing", -enclose, -enclose, right + enclose, W + enclose)
 
@@ -104,15 +146,25 @@ def mos_row(d, dev, w, l, items, top_nets, gate_nets, rail_net, rail_up):
     gate_last = -FIRST_GATE_TRACK - (len(gate_nets) - 1) * TRACK_PITCH if gate_nets else -FIRST_GATE_TRACK + TRACK_PITCH
     rail_bottom = -up(-gate_last + HALF_VIA + R("m1_via_enclose_dir") + R("m1_space") + RAIL // 2, 50)
 
+    head_hi = -CONTACT_TO_DIFF
+    head_lo = head_hi - LICON
+    pad_lo = head_lo - R("li_licon_enclose_dir") - 40    # li pad a little longer, for li.6
+    pad_hi = head_hi + R("li_licon_enclose_dir")
+
     for net, x1, x2 in regions:
         c = tech.snap((x1 + x2) // 2)
         for y in licons:
             d.rect("licon1.drawing", c - HALF_LICON, y, c + HALF_LICON, y + LICON, net)
         d.rect("li1.drawing", c - HALF_LICON, li_lo, c + HALF_LICON, li_hi, net)
-        for y in mcons:
-            d.rect("mcon.drawing", c - MCON // 2, y, c + MCON // 2, y + MCON, net)
+        if net != diode:
+            for y in mcons:
+                d.rect("mcon.drawing", c - MCON // 2, y, c + MCON // 2, y + MCON, net)
         if net in rail_up:
             d.rect("met1.drawing", c - STRIPE // 2, rail_bottom, c + STRIPE // 2, rail_top, net)
+        elif net == diode:
+            d.rect("li1.drawing", c - HALF_LICON, pad_hi, c + HALF_LICON, li_lo, net)
+            d.rect("li1.drawing", tech.snap(x1 - L + L // 2) - HALF_LICON, pad_lo, tech.snap(x2 + L // 2) + HALF_LICON,
+                   pad_hi, net)
         else:
             yt = top_y[net]
             d.rect("met1.drawing", c - STRIPE // 2, stripe_lo, c + STRIPE // 2,
@@ -120,9 +172,6 @@ def mos_row(d, dev, w, l, items, top_nets, gate_nets, rail_net, rail_up):
             d.rect("via.drawing", c - HALF_VIA, yt - HALF_VIA, c + HALF_VIA, yt + HALF_VIA, net)
 
     # gates: poly over the diffusion, a head below it with licon, li, mcon and a met1 stub
-    head_hi = -CONTACT_TO_DIFF
-    head_lo = head_hi - LICON
-    pad_lo = head_lo - R("li_licon_enclose_dir") - 40    # li pad a little longer, for li.6
     for item, x1, x2 in gates:
         c = tech.snap(x1 + L // 2)
         net = item.net
@@ -132,8 +181,7 @@ def mos_row(d, dev, w, l, items, top_nets, gate_nets, rail_net, rail_up):
             d.rect("poly.drawing", c - half, head_lo - R("poly_licon_enclose_dir"), c + half,
                    head_hi + R("poly_licon_enclose_dir"), net)
         d.rect("licon1.drawing", c - HALF_LICON, head_lo, c + HALF_LICON, head_hi, net)
-        d.rect("li1.drawing", c - HALF_LICON, pad_lo, c + HALF_LICON, head_hi + R("li_licon_enclose_dir"), net)
-        row.gates.append((item.device, net, x1, x2))
+        d.rect("li1.drawing", c - HALF_LICON, pad_lo, c + HALF_LICON, pad_hi, net)
         if item.device == DUMMY:
             continue                # joined to the diffusion beside it in li, below
         d.rect("mcon.drawing", c - MCON // 2, head_lo, c + MCON // 2, head_hi, net)
@@ -144,6 +192,7 @@ def mos_row(d, dev, w, l, items, top_nets, gate_nets, rail_net, rail_up):
 
     # the dummies at each end: their gates and the tie diffusions beside them join in one li bar
     actives = [at for at, (item, _, _) in enumerate(gates) if item.device != DUMMY]
+    active_edges = {x for at in actives for x in gates[at][1:]}
     ends = [gates[:actives[0]], gates[actives[-1] + 1:]] if actives else [gates]
     for zone in ends:
         if not zone:
@@ -152,40 +201,29 @@ def mos_row(d, dev, w, l, items, top_nets, gate_nets, rail_net, rail_up):
         lo, hi = zone[0][1], zone[-1][2]
         xs = [tech.snap(x1 + L // 2) for _, x1, _ in zone]
         for rnet, x1, x2 in regions:
-            if rnet == net and x2 >= lo - sd and x1 <= hi + sd:
+            # the diffusion that a dummy shares with an active finger stays out: its li would pass that finger's gate pad
+            if rnet == net and x2 >= lo - sd and x1 <= hi + sd and x1 not in active_edges and x2 not in active_edges:
                 rc = tech.snap((x1 + x2) // 2)
                 xs.append(rc)
                 d.rect("li1.drawing", rc - HALF_LICON, pad_lo, rc + HALF_LICON, li_lo, net)
-        d.rect("li1.drawing", min(xs) - HALF_LICON, pad_lo, max(xs) + HALF_LICON,
-               head_hi + R("li_licon_enclose_dir"), net)
+        d.rect("li1.drawing", min(xs) - HALF_LICON, pad_lo, max(xs) + HALF_LICON, pad_hi, net)
 
     # npc over every gate contact
     heads = [tech.snap(x1 + L // 2) for _, x1, _ in gates]
     npc = R("npc_enclose")
     d.rect("npc.drawing", min(heads) - HALF_LICON - npc, head_lo - npc, max(heads) + HALF_LICON + npc, head_hi + npc)
 
-    # straps: diode nets inside, the body outside, at both ends
-    diodes = [net for net in gate_nets if net in top_y]
+    # body straps at both ends
     first = tech.snap((regions[0][1] + regions[0][2]) // 2) - STRIPE // 2
     last = tech.snap((regions[-1][1] + regions[-1][2]) // 2) + STRIPE // 2
     step = STRIPE + R("m1_space")
-    straps = {}
-    for k, net in enumerate(diodes + [rail_net]):
-        straps[net] = (first - (k + 1) * step + STRIPE // 2, last + (k + 1) * step - STRIPE // 2)
-    for net in diodes:
-        for c in straps[net]:
-            lo, hi = gate_y[net], top_y[net]
-            d.rect("met1.drawing", c - STRIPE // 2, lo - HALF_VIA - R("m1_via_enclose_dir"), c + STRIPE // 2,
-                   hi + HALF_VIA + R("m1_via_enclose_dir"), net)
-            for y in (lo, hi):
-                d.rect("via.drawing", c - HALF_VIA, y - HALF_VIA, c + HALF_VIA, y + HALF_VIA, net)
-    outer_lo, outer_hi = straps[rail_net][0] - STRIPE // 2, straps[rail_net][1] + STRIPE // 2
-    for c in straps[rail_net]:
+    straps = (first - step + STRIPE // 2, last + step - STRIPE // 2)
+    outer_lo, outer_hi = straps[0] - STRIPE // 2, straps[1] + STRIPE // 2
+    for c in straps:
         d.rect("met1.drawing", c - STRIPE // 2, rail_bottom, c + STRIPE // 2, rail_top, rail_net)
 
-    # met2 tracks over the whole row, from strap to strap
-    track_lo = straps[diodes[-1]][0] - STRIPE // 2 if diodes else first
-    track_hi = straps[diodes[-1]][1] + STRIPE // 2 if diodes else last
+    # met2 tracks over the whole row
+    track_lo, track_hi = first, last
     for net, y in list(top_y.items()) + list(gate_y.items()):
         d.rect("met2.drawing", track_lo, y - TRACK // 2, track_hi, y + TRACK // 2, net, track=f"met2:{y * tech.DBU:.3f}")
 
@@ -201,6 +239,30 @@ def mos_row(d, dev, w, l, items, top_nets, gate_nets, rail_net, rail_up):
     row.box = (outer_lo, rail_bottom - RAIL // 2, outer_hi, rail_top + RAIL // 2)
     row.tracks = {"top": top_y, "gate": gate_y, "x": (track_lo, track_hi), "rail": (rail_bottom, rail_top)}
     return row
+
+
+def _fingers(placed, segments, W):
+    """Each gate with its sa, sb and its share of the diffusions beside it."""
+    beside = {}
+    for at, (what, _, x1, x2, _) in enumerate(placed):
+        if what == "region":
+            gates = sum(0 <= k < len(placed) and placed[k][0] == "gate" for k in (at - 1, at + 1))
+            beside[at] = gates
+    fingers = []
+    for at, (what, item, x1, x2, segment) in enumerate(placed):
+        if what != "gate":
+            continue
+        lo, hi = segments[segment]
+        shares = []
+        for k in (at - 1, at + 1):
+            _, region, r1, r2, _ = placed[k]
+            area = (r2 - r1) * W / beside[k]
+            perimeter = 2 * ((r2 - r1) + W) / beside[k]
+            shares.append((region.net, area * 1e-6, perimeter * 1e-3))
+        (left, left_area, left_perimeter), (right, right_area, right_perimeter) = shares
+        fingers.append(Finger(item.device, item.net, left, right, um(x1), um(x2), um(x1 - lo), um(hi - x2),
+                              round(left_area, 6), round(left_perimeter, 6), round(right_area, 6), round(right_perimeter, 6)))
+    return fingers
 
 
 def body_tie(d, kind, x1, x2, y, net):

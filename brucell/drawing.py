@@ -1,5 +1,3 @@
-"""A cell being drawn: klayout.db shapes in database units, each conductor recorded with its net."""
-
 import json
 
 import klayout.db as db
@@ -12,12 +10,15 @@ def um(value):
 
 
 class Drawing:
+    """A cell being drawn: klayout.db shapes in database units, each conductor recorded with its net."""
+
     def __init__(self, name):
         self.layout = db.Layout()
         self.layout.dbu = tech.DBU
         self.cell = self.layout.create_cell(name)
         self.name = name
         self.record = []
+        self.notes = {"regions": [], "fingers": [], "dummies": [], "pins": []}
 
     def index(self, name):
         number, datatype = tech.layer(name)
@@ -37,16 +38,23 @@ class Drawing:
             self.record.append({"net": net, "layer": layer, "track": track, "shield": False,
                                 "points": [[um(x1), um(y1)], [um(x2), um(y1)], [um(x2), um(y2)], [um(x1), um(y2)]]})
 
+    def note(self, kind, entry):
+        self.notes[kind].append(entry)
+
     def label(self, metal, text, x, y, box):
         """A port: its name on the metal's label layer and the metal's pin shape, in the top cell."""
         self.cell.shapes(self.index(f"{metal}.label")).insert(db.Text(text, db.Trans(x, y)))
         self.rect(f"{metal}.pin", *box)
+        self.note("pins", {"net": text, "layer": f"{metal}.pin", "at": [um(x), um(y)], "box": [um(v) for v in box]})
 
-    def write(self, gds_path, nets_path):
+    def gds(self):
         options = db.SaveLayoutOptions()
         options.format = "GDS2"
         options.gds2_write_timestamps = False
-        self.layout.write(str(gds_path), options)
+        return self.layout.write_bytes(options)
+
+    def nets(self):
         record = {"cell": self.name, "unit": "um",
                   "segments": sorted(self.record, key=lambda r: (r["net"], r["layer"], r["points"]))}
-        nets_path.write_text(json.dumps(record, indent=1) + "\n")
+        record.update(self.notes)
+        return json.dumps(record, indent=1) + "\n"

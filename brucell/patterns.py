@@ -1,62 +1,67 @@
-"""Finger patterns: tiling, common-centroid order, and the diffusion plan of one row.
-
-A row is a list of fingers, each the letter of its device. Each finger has its source
-on one side and its drain on the other; neighbours share a diffusion where the nets
-agree, and the row is broken where they cannot.
-"""
-
+from collections import Counter
 from dataclasses import dataclass
 
 from .errors import BadArgument
 
-DUMMY = "dummy"   # the device of a dummy finger; device letters are single capitals
+DUMMY = "dummy"   # device of a dummy finger; device letters are single capitals
 
 
 def tile(pattern, count):
-    """The pattern repeated over count fingers: ABBA over 8 is ABBAABBA."""
+    """The pattern repeated over count places: ABBA over 6 is ABBAAB."""
     if not pattern:
         raise BadArgument("pattern", "is empty")
     return (pattern * (count // len(pattern) + 1))[:count]
 
 
 def pair_letters(pattern, fingers):
-    """The fingers of a pair: the pattern tiled over 2 x fingers, each letter fingers times."""
+    """Finger letters of a pair, left to right.
+
+    A pattern of 2 x fingers letters is the whole row, one letter a finger (ABBABAAB).
+    Any other pattern is tiled over units of two fingers that share a drain, so ABBA over
+    4 fingers a device is AA BB BB AA: every drain then lies between two fingers of its own
+    device, and DA and DB get the same diffusions.
+    """
     if not pattern or set(pattern) - set("AB"):
         raise BadArgument("pattern", f"'{pattern}' may hold only the letters A and B")
     if set(pattern) != set("AB"):
         raise BadArgument("pattern", f"'{pattern}' must hold both A and B")
-    letters = tile(pattern, 2 * fingers)
+    if len(pattern) == 2 * fingers:
+        letters = pattern
+    elif fingers % 2:
+        raise BadArgument("pattern", f"'{pattern}' is tiled over units of two fingers, so the fingers of each device "
+                                     f"must be even, not {fingers}; or give the whole row, {2 * fingers} letters")
+    else:
+        letters = "".join(letter * 2 for letter in tile(pattern, fingers))
     if letters.count("A") != fingers:
-        raise BadArgument("pattern", f"'{pattern}' over {2 * fingers} fingers gives {letters}: "
+        raise BadArgument("pattern", f"'{pattern}' over {fingers} fingers a device gives {letters}: "
                                      f"{letters.count('A')} A and {letters.count('B')} B, not {fingers} of each")
     return letters
-
-
-def parse_ratio(text):
-    """'1:2:2' -> [1, 2, 2]: two or more whole numbers of units, each at least 1."""
-    parts = str(text).split(":")
-    if len(parts) < 2 or not all(part.isdigit() and int(part) >= 1 for part in parts):
-        raise BadArgument("ratio", f"'{text}' is not of the form 1:2:2 (whole numbers of units, at least 1, joined by ':')")
-    return [int(part) for part in parts]
 
 
 def centroid_fingers(ratio, fingers):
     """Finger letters of a mirror in one row, common centroid: 1:2:2 at 2 fingers a unit -> CCBBAABBCC.
 
-    Each device puts half its fingers on each side of the centre, mirrored, the first
-    device (the input) innermost and each device's fingers side by side, so that they
-    share their diffusion. A device with an odd count of fingers needs the centre, and
-    only one can have it: with two or more the centroids cannot agree, and that fails.
+    Fingers go in couples that share a drain, so every device needs an even count of
+    fingers. Each device puts half its couples on each side of the centre, the input
+    innermost; a device with an odd count of couples needs the centre, and only one can
+    have it.
     """
     letters = [chr(ord("A") + index) for index in range(len(ratio))]
     counts = [units * fingers for units in ratio]
     odd = [letter for letter, count in zip(letters, counts) if count % 2]
-    if len(odd) > 1:
-        raise BadArgument("ratio", f"{':'.join(map(str, ratio))} at {fingers} fingers a unit gives "
-                                   f"{', '.join(map(str, counts))} fingers: {len(odd)} devices with an odd count cannot "
-                                   "share one centre; take an even number of --fingers")
-    left = "".join(letter * (count // 2) for letter, count in reversed(list(zip(letters, counts))))
-    return left + "".join(odd) + left[::-1]
+    if odd:
+        raise BadArgument("fingers", f"{':'.join(map(str, ratio))} at {fingers} fingers a unit gives "
+                                     f"{', '.join(map(str, counts))} fingers; every device needs an even count so that "
+                                     "its fingers pair on shared drains: take an even --fingers")
+    couples = [count // 2 for count in counts]
+    centre = [letter for letter, count in zip(letters, couples) if count % 2]
+    if len(centre) > 1:
+        raise BadArgument("fingers", f"{':'.join(map(str, ratio))} at {fingers} fingers a unit gives "
+                                     f"{', '.join(map(str, couples))} couples of fingers: {len(centre)} devices with an "
+                                     "odd count cannot share one centre; take --fingers a multiple of 4")
+    left = "".join(letter * (count // 2) for letter, count in reversed(list(zip(letters, couples))))
+    row = left + "".join(centre) + left[::-1]
+    return "".join(letter * 2 for letter in row)
 
 
 @dataclass
@@ -88,11 +93,12 @@ def plan(letters, terminals, gates, tie, dummies):
     """
     if not letters:
         raise BadArgument("fingers", "the row has no finger")
-    # cost[i][o]: least breaks up to finger i with turning o (0: source left, 1: drain left)
+
     def sides(letter, turn):
         source, drain = terminals[letter]
         return (source, drain) if turn == 0 else (drain, source)
 
+    # least breaks up to each finger, per turning (0: source left)
     cost = [[0, 0]]
     back = [[None, None]]
     for index in range(1, len(letters)):
@@ -127,11 +133,33 @@ def plan(letters, terminals, gates, tie, dummies):
     return items
 
 
-def dummy_drains(items):
-    """The inner diffusion net of each dummy, left to right: what the schematic must list."""
-    nets = []
+def drain_kinds(items, drain):
+    """Each diffusion region on the net drain, as (fingers beside it, dummies beside it, diffusion ends)."""
+    kinds = Counter()
     for at, item in enumerate(items):
-        if isinstance(item, Gate) and item.device == DUMMY:
-            left, right = items[at - 1].net, items[at + 1].net
-            nets.append(right if left == item.net else left)
-    return nets
+        if not isinstance(item, Region) or item.net != drain:
+            continue
+        beside = [items[k] if 0 <= k < len(items) else None for k in (at - 1, at + 1)]
+        gates = [g for g in beside if isinstance(g, Gate)]
+        dummies = sum(g.device == DUMMY for g in gates)
+        kinds[(len(gates) - dummies, dummies, 2 - len(gates))] += 1
+    return kinds
+
+
+def check_drains(items, drains, units, argument):
+    """Matched devices must have the same drain diffusions per unit, or the row is refused."""
+    kinds = [drain_kinds(items, drain) for drain in drains]
+    for drain, kind, count in zip(drains[1:], kinds[1:], units[1:]):
+        scaled_first = Counter({key: value * count for key, value in kinds[0].items()})
+        scaled = Counter({key: value * units[0] for key, value in kind.items()})
+        if scaled != scaled_first:
+            raise BadArgument(argument, f"the row gives {drains[0]} and {drain} unequal drain diffusions per unit "
+                                        f"({_describe(kinds[0])} against {_describe(kind)}); "
+                                        "matched devices need equal drains")
+
+
+def _describe(kinds):
+    words = []
+    for (fingers, dummies, ends), count in sorted(kinds.items()):
+        words.append(f"{count} x ({fingers} finger{'s' if fingers != 1 else ''}, {dummies} dummy, {ends} end)")
+    return " + ".join(words) if words else "none"

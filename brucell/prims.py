@@ -1,17 +1,14 @@
-"""The primitives: a differential pair and a ratioed current mirror, each one row of fingers.
-
-Each call checks all its arguments before anything is drawn, and writes nothing unless
-every output can be written: DIR/CELL.gds, DIR/CELL.nets.json and DIR/../spice/CELL.spice.
-"""
-
-import tempfile
+import os
 from pathlib import Path
 
-from . import devices, netlist, patterns, tech
+from . import devices, inputs, netlist, patterns, tech
 from .drawing import Drawing
 from .errors import BadArgument
 
 DEFAULT_OUT = "build/gds"
+ROW_MAX_UM = 1000           # dummies included
+COUNT_MAX = 2000            # a first bound on fingers and dummies, before the row's length is known
+MIRROR_DUMMIES = 5
 
 
 class Cell:
@@ -24,102 +21,137 @@ class Cell:
         return f"Cell({self.name!r}, gds={str(self.gds)!r})"
 
 
-def _count(argument, value, least):
-    try:
-        number = int(value)
-    except (TypeError, ValueError):
-        raise BadArgument(argument, f"'{value}' is not a whole number") from None
-    if number != value and str(number) != str(value).strip():
-        raise BadArgument(argument, f"'{value}' is not a whole number")
-    if number < least:
-        raise BadArgument(argument, f"{number} is under {least}")
-    return number
-
-
-def _outputs(out, name):
-    """The three output paths, after a trial write in the nearest folder of each that exists."""
-    gds_dir = Path(out if out is not None else DEFAULT_OUT)
-    spice_dir = gds_dir.parent / "spice"
-    for folder in (gds_dir, spice_dir):
-        probe = folder
-        while not probe.exists() and probe.parent != probe:
-            probe = probe.parent
-        try:
-            if not probe.is_dir():
-                raise OSError(f"{probe} is not a folder")
-            with tempfile.TemporaryFile(dir=probe):
-                pass
-        except OSError as problem:
-            raise BadArgument("o", f"the output folder {folder} cannot be written ({problem})") from None
-    return gds_dir / f"{name}.gds", spice_dir / f"{name}.spice", gds_dir / f"{name}.nets.json"
-
-
-def _write(d, spice_text, paths):
-    gds, spice, nets = paths
-    try:
-        for path in paths:
-            path.parent.mkdir(parents=True, exist_ok=True)
-    except OSError as problem:
-        raise BadArgument("o", f"the output folder {gds.parent} cannot be written ({problem})") from None
-    d.write(gds, nets)
-    spice.write_text(spice_text)
-
-
 def pair(dev="nfet_01v8", w=4, l=1, fingers=4, pattern="ABBA", dummies=1, out=None, name="pair"):
     """A differential pair: devices A (DA, GA) and B (DB, GB) on a common source S, body B.
 
     w and l in um are each finger's; fingers is each device's count. The pattern is tiled
-    over all 2 x fingers. Dummy fingers at each end have gate and outer diffusion on B.
+    over units of two fingers that share a drain, or gives the whole row (2 x fingers
+    letters). Dummy fingers at each end have gate and outer diffusion on B.
     """
-    kind = tech.device(dev)
-    w = tech.size("w", w, kind["w_min"], kind["w_max"])
-    l = tech.size("l", l, kind["l_min"], kind["l_max"])
-    fingers = _count("fingers", fingers, 1)
-    dummies = _count("dummies", dummies, 0)
-    letters = patterns.pair_letters(pattern, fingers)
+    kind, w, l = _device(dev, w, l)
+    fingers = inputs.count("fingers", fingers, 1, COUNT_MAX)
+    dummies = inputs.count("dummies", dummies, 0, COUNT_MAX)
+    pattern = inputs.text("pattern", pattern)
+    name = inputs.name("name", name)
     paths = _outputs(out, name)
+    _row_length("fingers", 2 * fingers + 2 * dummies, l)
 
-    items = patterns.plan(letters, {"A": ("S", "DA"), "B": ("S", "DB")}, {"A": "GA", "B": "GB"}, "B", dummies)
+    letters = patterns.pair_letters(pattern, fingers)
+    terminals = {"A": ("S", "DA"), "B": ("S", "DB")}
+    items = patterns.plan(letters, terminals, {"A": "GA", "B": "GB"}, "B", dummies)
+    patterns.check_drains(items, ["DA", "DB"], [1, 1], "pattern")
+    _row_length("fingers", None, l, items)
+
     d = Drawing(name)
-    row = devices.mos_row(d, dev, w, l, items, top_nets=["DA", "S", "DB"], gate_nets=["GA", "GB"],
+    row = devices.mos_row(d, kind["name"], w, l, items, top_nets=["S", "DA", "DB"], gate_nets=["GA", "GB"],
                           rail_net="B", rail_up={"B"})
-    _ports(d, row, ["DA", "S", "DB"], ["GA", "GB"])
+    _ports(d, row, ["S", "DA", "DB"], ["GA", "GB"])
     text = netlist.render("pair", name=name, model=kind["model"], w=f"{w:g}", l=f"{l:g}", fingers=fingers,
-                          dummy_drains=patterns.dummy_drains(items), pattern=pattern, dev=dev)
-    _write(d, text, paths)
-    return Cell(name, *paths[:2], paths[2], row, items)
+                          row=_row_text(row), dev=kind["name"], instances=_instances(row, terminals, "B"))
+    return _write(name, d, text, paths, row, items)
 
 
-def mirror(dev="pfet_01v8", ratio="1:2:2", pattern="common-centroid", w=2, l=2, fingers=2, dummies=1,
+def mirror(dev="pfet_01v8", ratio="1:2:2", pattern="common-centroid", w=2, l=2, fingers=2, dummies=MIRROR_DUMMIES,
            out=None, name="mirror"):
     """A current mirror: IN (diode: drain and every gate), OUT1, OUT2, ... on a common source S, body B.
 
     ratio counts units of each device, the first the input; each unit is fingers fingers
-    of w by l um. The fingers stand in one row in common centroid; dummies at each end have
-    gate and both diffusions on S.
+    of w by l um. The fingers stand in one row in common centroid, in couples that share
+    a drain; dummies at each end have gate and both diffusions on S.
     """
-    kind = tech.device(dev)
-    units = patterns.parse_ratio(ratio)
-    if pattern not in ("common-centroid", "cc"):
-        raise BadArgument("pattern", f"'{pattern}' is not a mirror pattern; known: common-centroid")
-    w = tech.size("w", w, kind["w_min"], kind["w_max"])
-    l = tech.size("l", l, kind["l_min"], kind["l_max"])
-    fingers = _count("fingers", fingers, 1)
-    dummies = _count("dummies", dummies, 0)
-    letters = patterns.centroid_fingers(units, fingers)
+    kind, w, l = _device(dev, w, l)
+    units = inputs.ratio("ratio", ratio)
+    inputs.text("pattern", pattern, choices=("common-centroid", "cc"))
+    fingers = inputs.count("fingers", fingers, 1, COUNT_MAX)
+    dummies = inputs.count("dummies", dummies, 0, COUNT_MAX)
+    name = inputs.name("name", name)
     paths = _outputs(out, name)
+    _row_length("fingers", sum(units) * fingers + 2 * dummies, l)
 
+    letters = patterns.centroid_fingers(units, fingers)
     outputs = [f"OUT{k}" for k in range(1, len(units))]
     drains = ["IN"] + outputs
     terminals = {chr(ord("A") + k): ("S", net) for k, net in enumerate(drains)}
     items = patterns.plan(letters, terminals, {letter: "IN" for letter in terminals}, "S", dummies)
+    patterns.check_drains(items, drains, units, "ratio")
+    _row_length("fingers", None, l, items)
+
     d = Drawing(name)
-    row = devices.mos_row(d, dev, w, l, items, top_nets=drains + ["S"], gate_nets=["IN"], rail_net="B", rail_up=set())
-    _ports(d, row, drains + ["S"], [])
-    text = netlist.render("mirror", name=name, model=kind["model"], w=f"{w:g}", l=f"{l:g}", fingers=fingers, units=units,
-                          outputs=outputs, dummy_drains=patterns.dummy_drains(items), dev=dev, ratio=ratio)
-    _write(d, text, paths)
-    return Cell(name, *paths[:2], paths[2], row, items)
+    row = devices.mos_row(d, kind["name"], w, l, items, top_nets=["S"] + outputs, gate_nets=["IN"], rail_net="B",
+                          rail_up=set(), diode="IN")
+    _ports(d, row, ["S"] + outputs, ["IN"])
+    text = netlist.render("mirror", name=name, model=kind["model"], w=f"{w:g}", l=f"{l:g}", fingers=fingers,
+                          units=units, outputs=outputs, row=_row_text(row), dev=kind["name"], ratio=":".join(map(str, units)),
+                          instances=_instances(row, terminals, "S"))
+    return _write(name, d, text, paths, row, items)
+
+
+def _device(dev, w, l):
+    kind = dict(tech.device(inputs.text("dev", dev)), name=dev)
+    w = inputs.number("w", w, kind["w_min"], kind["w_max"], grid_um=tech.GRID * tech.DBU)
+    l = inputs.number("l", l, kind["l_min"], kind["l_max"], grid_um=tech.GRID * tech.DBU)
+    return kind, w, l
+
+
+def _row_length(keyword, count, l, items=None):
+    """Refuse a row longer than ROW_MAX_UM: first from the count of fingers, then from the plan."""
+    pitch = devices.pitch(l) * tech.DBU
+    if items is None:
+        length = count * pitch
+    else:
+        length = devices.length(items, l) * tech.DBU
+    if length > ROW_MAX_UM:
+        raise BadArgument(keyword, f"the row, dummies included, would be {length:.0f} um long; at most {ROW_MAX_UM} um")
+
+
+def _outputs(out, name):
+    if out is None:
+        out = DEFAULT_OUT
+    if not isinstance(out, (str, os.PathLike)) or not str(out):
+        raise BadArgument("out", f"{out!r} is not a folder name")
+    gds_dir = Path(out)
+    spice_dir = Path(os.path.normpath(os.path.join(out, "..", "spice")))
+    return gds_dir / f"{name}.gds", spice_dir / f"{name}.spice", gds_dir / f"{name}.nets.json"
+
+
+def _write(name, d, spice_text, paths, row, items):
+    gds, spice, nets = paths
+    inputs.write_all([(gds, d.gds()), (nets, d.nets()), (spice, spice_text)])
+    return Cell(name, gds, spice, nets, row, items)
+
+
+def _row_text(row):
+    letters = "".join("d" if f.device == patterns.DUMMY else f.device for f in row.fingers)
+    return letters
+
+
+def _instances(row, terminals, tie):
+    """One schematic instance a finger, left to right: nets, stress and diffusion shares."""
+    counts, instances = {}, []
+    for finger in row.fingers:
+        if finger.device == patterns.DUMMY:
+            inner_left = finger.left != finger.gate
+            drain, source = (finger.left, finger.right) if inner_left else (finger.right, finger.left)
+            prefix, comment = "XDUM", _dummy_comment(finger, tie)
+        else:
+            source, drain = terminals[finger.device]
+            inner_left = finger.left == drain
+            prefix, comment = f"X{drain}_", None
+        counts[prefix] = counts.get(prefix, 0) + 1
+        ad, pd = (finger.left_area, finger.left_perimeter) if inner_left else (finger.right_area, finger.right_perimeter)
+        as_, ps = (finger.right_area, finger.right_perimeter) if inner_left else (finger.left_area, finger.left_perimeter)
+        instances.append({"name": f"{prefix}{counts[prefix]}", "d": drain, "g": finger.gate, "s": source,
+                          "sa": f"{finger.sa:g}", "sb": f"{finger.sb:g}", "ad": f"{ad:.6g}", "as_": f"{as_:.6g}",
+                          "pd": f"{pd:.6g}", "ps": f"{ps:.6g}", "comment": comment})
+    return instances
+
+
+def _dummy_comment(finger, tie):
+    nets = {finger.left, finger.right}
+    if nets == {finger.gate}:
+        return f"dummy: gate and both diffusions on {finger.gate}"
+    inner = (nets - {finger.gate}).pop()
+    return f"dummy: gate and outer diffusion on {finger.gate}, inner diffusion on {inner}"
 
 
 def _ports(d, row, top, gate):

@@ -1,10 +1,3 @@
-"""Devices and nets read back from a GDS alone: every gate, its net and the nets beside it.
-
-The layout check and the tests judge what was drawn, never the generator's intent, so they
-read the GDS: poly over diffusion is a gate; conductors joined through their contacts
-are nets, named by the labels on them.
-"""
-
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -15,7 +8,12 @@ from . import tech
 
 @dataclass(frozen=True)
 class Finger:
-    """A gate: its net, the diffusion nets on its left and right, and its box in um."""
+    """A gate read from the GDS: its net, the diffusion nets on its left and right, its box and sa, sb, all in um.
+
+    sa and sb are the BSIM4 instance parameters of the finger: the distance from the gate's left
+    edge to the left end of the continuous diffusion under it, and from its right edge to the right
+    end, across any other gates on the way.
+    """
     net: str
     left: str
     right: str
@@ -23,6 +21,8 @@ class Finger:
     y1: float
     x2: float
     y2: float
+    sa: float
+    sb: float
 
     @property
     def x(self):
@@ -32,78 +32,219 @@ class Finger:
     def y(self):
         return (self.y1 + self.y2) / 2
 
+    @property
+    def length(self):
+        return self.x2 - self.x1
+
+
+@dataclass(frozen=True)
+class Diffusion:
+    """One source/drain region (diffusion less poly): its net, area in um2, full perimeter and box in um."""
+    net: str
+    area: float
+    perimeter: float
+    x1: float
+    y1: float
+    x2: float
+    y2: float
+
+
+@dataclass(frozen=True)
+class Total:
+    """Summed source/drain diffusion of one net: area in um2, perimeter in um, count of regions."""
+    area: float
+    perimeter: float
+    regions: int
+
 
 class ReadError(ValueError):
     pass
 
 
-def fingers(gds, cell=None):
-    """Every gate of the cell (the top cell by default), left to right, then bottom to top."""
-    path = Path(gds)
-    if not path.is_file():
-        raise ReadError(f"{path}: no such GDS file")
-    layout = db.Layout()
-    try:
-        layout.read(str(path))
-    except RuntimeError as problem:
-        raise ReadError(f"{path}: not a readable GDS ({problem})") from None
-    if cell is None:
-        tops = layout.top_cells()
-        if len(tops) != 1:
-            raise ReadError(f"{path}: {len(tops)} top cells; name the one to read")
-        top = tops[0]
-    else:
-        top = layout.cell(cell)
-        if top is None:
-            raise ReadError(f"{path}: no cell {cell}")
-    net = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, top, []))
+# READING
 
-    def shapes(name):
+class _Read:
+    """A GDS read once: flat regions of the layers for geometry, and the nets joined through contacts."""
+
+    def __init__(self, gds, cell):
+        self.path = Path(gds)
+        if not self.path.is_file():
+            raise ReadError(f"{self.path}: no such GDS file")
+        self.layout = db.Layout()
+        try:
+            self.layout.read(str(self.path))
+        except RuntimeError as problem:
+            raise ReadError(f"{self.path}: not a readable GDS ({problem})") from None
+        if cell is None:
+            tops = self.layout.top_cells()
+            if len(tops) != 1:
+                raise ReadError(f"{self.path}: {len(tops)} top cells; name the one to read")
+            self.top = tops[0]
+        else:
+            self.top = self.layout.cell(cell)
+            if self.top is None:
+                raise ReadError(f"{self.path}: no cell {cell}")
+        self.dbu = self.layout.dbu
+        self.poly, self.diff = self.flat("poly.drawing"), self.flat("diff.drawing")
+        self.gate = self.poly & self.diff
+        self.sd = self.diff - self.poly
+        # The shallow trench ends where diff and a butting tap end, so both make the outline for sa and sb.
+        self.active = (self.diff + self.flat("tap.drawing")).merged()
+        self._nets()
+
+    def flat(self, name):
         number, datatype = tech.layer(name)
-        return net.make_polygon_layer(layout.layer(number, datatype), name)
+        index = self.layout.find_layer(number, datatype)
+        if index is None:
+            return db.Region()
+        return db.Region(db.RecursiveShapeIterator(self.layout, self.top, index))
 
-    def texts(name):
-        number, datatype = tech.layer(name)
-        return net.make_text_layer(layout.layer(number, datatype), name)
+    def _nets(self):
+        net = db.LayoutToNetlist(db.RecursiveShapeIterator(self.layout, self.top, []))
 
-    poly, diff = shapes("poly.drawing"), shapes("diff.drawing")
-    gate = poly & diff
-    sd = diff - poly
-    net.register(gate, "gate")
-    net.register(sd, "sd")
-    licon, li, mcon = shapes("licon1.drawing"), shapes("li1.drawing"), shapes("mcon.drawing")
-    met1, via, met2 = shapes("met1.drawing"), shapes("via.drawing"), shapes("met2.drawing")
-    tap = shapes("tap.drawing")
-    labels = {"li1.drawing": texts("li1.label"), "met1.drawing": texts("met1.label"), "met2.drawing": texts("met2.label")}
-    for layer in (poly, sd, tap, licon, li, mcon, met1, via, met2):
-        net.connect(layer)
-    for lower, upper in ((poly, licon), (sd, licon), (tap, licon), (licon, li), (li, mcon), (mcon, met1),
-                         (met1, via), (via, met2)):
-        net.connect(lower, upper)
-    net.connect(li, labels["li1.drawing"])
-    net.connect(met1, labels["met1.drawing"])
-    net.connect(met2, labels["met2.drawing"])
-    net.extract_netlist()
+        def shapes(name):
+            number, datatype = tech.layer(name)
+            return net.make_polygon_layer(self.layout.layer(number, datatype), name)
 
-    def name(layer, point):
-        found = net.probe_net(layer, point)
+        def texts(name):
+            number, datatype = tech.layer(name)
+            return net.make_text_layer(self.layout.layer(number, datatype), name)
+
+        poly, diff = shapes("poly.drawing"), shapes("diff.drawing")
+        gate = poly & diff
+        sd = diff - poly
+        net.register(gate, "gate")
+        net.register(sd, "sd")
+        licon, li, mcon = shapes("licon1.drawing"), shapes("li1.drawing"), shapes("mcon.drawing")
+        met1, via, met2 = shapes("met1.drawing"), shapes("via.drawing"), shapes("met2.drawing")
+        tap = shapes("tap.drawing")
+        for layer in (poly, sd, tap, licon, li, mcon, met1, via, met2):
+            net.connect(layer)
+        for lower, upper in ((poly, licon), (sd, licon), (tap, licon), (licon, li), (li, mcon), (mcon, met1),
+                             (met1, via), (via, met2)):
+            net.connect(lower, upper)
+        net.connect(li, texts("li1.label"))
+        net.connect(met1, texts("met1.label"))
+        net.connect(met2, texts("met2.label"))
+        net.extract_netlist()
+        self.l2n, self.net_poly, self.net_sd = net, poly, sd
+
+    def name(self, layer, point):
+        found = self.l2n.probe_net(layer, point)
         if found is None:
             return None
         return found.name or f"${found.cluster_id}"
 
-    dbu, found = layout.dbu, []
-    for polygon in gate.each():
+    def um(self, value):
+        return round(value * self.dbu, 9)
+
+    def where(self, box):
+        return f"{self.um(box.center().x):.3f}, {self.um(box.center().y):.3f} um"
+
+
+def _inside(polygon):
+    """A point inside a polygon: the mean of the corners of its first trapezoid, which is convex."""
+    piece = polygon.decompose_trapezoids()[0]
+    points = list(piece.each_point())
+    return db.Point(round(sum(p.x for p in points) / len(points)), round(sum(p.y for p in points) / len(points)))
+
+
+# SA AND SB
+
+def _sa_sb(read, box):
+    """sa and sb of the gate box in database units, from the active area it sits on.
+
+    Where the diffusion's left or right end moves along the gate's width, the width is cut into
+    bands and the bands combine as BSIM4 combines an irregular diffusion: 1/(sa + L/2) is the
+    width-weighted mean of the bands' 1/(sa_i + L/2), and the same for sb.
+    """
+    under = read.active.interacting(db.Region(box))
+    if under.count() != 1:
+        raise ReadError(f"{read.path}: the gate at {read.where(box)} sits on {under.count()} diffusions")
+    outline = next(iter(under.each()))
+    if any(edge.dx() and edge.dy() for edge in outline.each_edge()):
+        raise ReadError(f"{read.path}: the diffusion under the gate at {read.where(box)} has slanted edges")
+
+    # bands of the gate's width over which the diffusion's ends stay put
+    corners = [p.y for p in outline.each_point_hull()]
+    for hole in range(outline.holes()):
+        corners += [p.y for p in outline.each_point_hole(hole)]
+    cuts = sorted({box.bottom, box.top} | {y for y in corners if box.bottom < y < box.top})
+    left, right = outline.bbox().left, outline.bbox().right
+    widths, sas, sbs = [], [], []
+    for low, high in zip(cuts, cuts[1:]):
+        strip = db.Region(outline) & db.Region(db.Box(left, low, right, high))
+        crossing = [piece.bbox() for piece in strip.each()
+                    if piece.bbox().left <= box.left and piece.bbox().right >= box.right]
+        if len(crossing) != 1:
+            raise ReadError(f"{read.path}: the gate at {read.where(box)} is not crossed by its diffusion")
+        widths.append(high - low)
+        sas.append(box.left - crossing[0].left)
+        sbs.append(crossing[0].right - box.right)
+    if min(sas) <= 0 or min(sbs) <= 0:
+        raise ReadError(f"{read.path}: the gate at {read.where(box)} has no diffusion on its left or right "
+                        "(a channel that runs up and down is not read)")
+
+    half = box.width() / 2
+
+    def combine(distances):
+        if len(set(distances)) == 1:
+            return distances[0]
+        inverse = sum(w / (d + half) for w, d in zip(widths, distances)) / box.height()
+        return 1 / inverse - half
+
+    return combine(sas), combine(sbs)
+
+
+# FINGERS AND DIFFUSIONS
+
+def fingers(gds, cell=None):
+    """Every gate of the cell (the top cell by default), bottom to top, then left to right."""
+    read = _Read(gds, cell)
+    found = []
+    for polygon in read.gate.each():
         box = polygon.bbox()
-        if polygon.num_points() != 4 or not polygon.is_box():
-            raise ReadError(f"{path}: a gate at {box.center().x * dbu:.3f}, {box.center().y * dbu:.3f} um is not a rectangle")
+        if not polygon.is_box():
+            raise ReadError(f"{read.path}: a gate at {read.where(box)} is not a rectangle")
         y = box.center().y
         middle = db.Point(box.center().x, y)
-        left = name(sd, db.Point(box.left - 1, y))
-        right = name(sd, db.Point(box.right + 1, y))
-        found.append(Finger(name(poly, middle) or "?", left or "?", right or "?",
-                            box.left * dbu, box.bottom * dbu, box.right * dbu, box.top * dbu))
+        left = read.name(read.net_sd, db.Point(box.left - 1, y))
+        right = read.name(read.net_sd, db.Point(box.right + 1, y))
+        sa, sb = _sa_sb(read, box)
+        found.append(Finger(read.name(read.net_poly, middle) or "?", left or "?", right or "?",
+                            read.um(box.left), read.um(box.bottom), read.um(box.right), read.um(box.top),
+                            read.um(sa), read.um(sb)))
     return sorted(found, key=lambda f: (f.y1, f.x1))
 
+
+def diffusions(gds, cell=None):
+    """Every source/drain region (diffusion less poly, one polygon each) with its net, bottom to top, then left to right.
+
+    The perimeter is the whole outline, gate edges included, as Magic counts pd and ps before it
+    shares a region among the fingers beside it.
+    """
+    read = _Read(gds, cell)
+    found = []
+    for polygon in read.sd.merged().each():
+        box = polygon.bbox()
+        net = read.name(read.net_sd, _inside(polygon))
+        if net is None:
+            raise ReadError(f"{read.path}: no net found on the diffusion at {read.where(box)}")
+        found.append(Diffusion(net, round(polygon.area() * read.dbu ** 2, 9), read.um(polygon.perimeter()),
+                               read.um(box.left), read.um(box.bottom), read.um(box.right), read.um(box.top)))
+    return sorted(found, key=lambda d: (d.y1, d.x1))
+
+
+def by_net(regions):
+    """Area and perimeter of the regions summed per net: {net: Total}."""
+    totals = {}
+    for region in regions:
+        area, perimeter, count = totals.get(region.net, (0.0, 0.0, 0))
+        totals[region.net] = (area + region.area, perimeter + region.perimeter, count + 1)
+    return {net: Total(*values) for net, values in sorted(totals.items())}
+
+
+# GROUPS OF FINGERS
 
 def centroid(group):
     """The centre of a group of fingers, weighted by gate area: (x, y) in um."""
@@ -112,3 +253,14 @@ def centroid(group):
     areas = [(f.x2 - f.x1) * (f.y2 - f.y1) for f in group]
     total = sum(areas)
     return (sum(a * f.x for a, f in zip(areas, group)) / total, sum(a * f.y for a, f in zip(areas, group)) / total)
+
+
+def stress(group):
+    """The mean over a group of fingers of 1/(sa + L/2) + 1/(sb + L/2), in 1/um.
+
+    BSIM4 moves Vth and mobility in proportion to this sum, less its value at saref and sbref,
+    so two devices that should match need equal figures.
+    """
+    if not group:
+        raise ReadError("no finger in the group")
+    return sum(1 / (f.sa + f.length / 2) + 1 / (f.sb + f.length / 2) for f in group) / len(group)

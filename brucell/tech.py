@@ -1,19 +1,13 @@
-"""sky130: the layers brucell draws on and the rules its primitives keep.
-
-Each rule is (value in um, the rule's name in the kit's deck, the deck). 'klayout' is the
-kit's KLayout deck (sky130A_mr.drc); 'magic' is the kit's Magic technology file
-(sky130A.tech, style drc(full)), which holds the rules that the KLayout deck does not;
-'magic output' is a layer that the Magic technology grows when it writes GDS (implants and
-npc), which no deck checks: brucell draws them as Magic would.
-Layer numbers come from brucell/layers.py, generated from the kit's KLayout layer properties.
-"""
-
 from .errors import BadArgument
 from .layers import LAYERS
 
 DBU = 0.001  # um per database unit
 GRID = 5     # database units: the manufacturing grid, 0.005 um (x.1b)
 
+# Each rule is (value in um, the rule's name in the kit's deck, the deck). 'klayout' is the kit's
+# KLayout deck (sky130A_mr.drc); 'magic' is the kit's Magic technology file (sky130A.tech, style
+# drc(full)), for rules the KLayout deck does not hold; 'magic output' is a layer that Magic grows
+# when it writes GDS (implants and npc), which no deck checks, so it is drawn as Magic would.
 RULES = {
     "diff_width":          (0.15, "difftap.1_a", "klayout"),
     "difftap_space":       (0.27, "difftap.3", "klayout"),
@@ -104,20 +98,3 @@ def device(name):
     if name not in DEVICES:
         raise BadArgument("dev", f"'{name}' is not a device of this kit; known: {', '.join(sorted(DEVICES))}")
     return DEVICES[name]
-
-
-def size(argument, value, least, most):
-    """A width or length in um: a number from least to most, on the 0.005 um grid."""
-    try:
-        value = float(value)
-    except (TypeError, ValueError):
-        raise BadArgument(argument, f"'{value}' is not a number of um") from None
-    if value != value:
-        raise BadArgument(argument, "is not a number of um")
-    if value < least:
-        raise BadArgument(argument, f"{value:g} um is under the kit's minimum of {least:g} um")
-    if value > most:
-        raise BadArgument(argument, f"{value:g} um is over the most a finger may have, {most:g} um")
-    if nm(value) % GRID:
-        raise BadArgument(argument, f"{value:g} um is off the 0.005 um grid")
-    return value

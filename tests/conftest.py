@@ -10,5 +10,8 @@ def drawn(tmp_path_factory):
     return {
         "abba": brucell.pair(dev="nfet_01v8", w=4, l=1, fingers=4, pattern="ABBA", dummies=1, out=out, name="abba"),
         "abab": brucell.pair(dev="nfet_01v8", w=4, l=1, fingers=4, pattern="ABAB", dummies=1, out=out, name="abab"),
+        "balanced": brucell.pair(dev="nfet_01v8", w=4, l=1, fingers=4, pattern="ABBABAAB", dummies=2, out=out,
+                                 name="balanced"),
         "mirror": brucell.mirror(dev="pfet_01v8", ratio="1:2:2", pattern="common-centroid", out=out, name="mirror"),
+        "mirror_min": brucell.mirror(dev="nfet_01v8", ratio="1:1", w=0.42, l=0.15, fingers=4, out=out, name="mirror_min"),
     }

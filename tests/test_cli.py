@@ -1,4 +1,4 @@
-"""bru on good and bad input: a bad argument is named, the exit status is 2, and nothing is written."""
+import re
 
 import pytest
 
@@ -45,6 +45,26 @@ BAD = [
     (["mirror", "--ratio", "1-2-2"], "--ratio"),
     (["mirror", "--ratio", "1:0:2"], "--ratio"),
     (["mirror", "--pattern", "ABBA"], "--pattern"),
+    (["pair", "--name", "a/b"], "--name"),
+    (["pair", "--name", "../x"], "--name"),
+    (["pair", "--name", "/tmp/x"], "--name"),
+    (["pair", "--name", ""], "--name"),
+    (["pair", "--name", "my pair"], "--name"),
+    (["pair", "--name", "1pair"], "--name"),
+    (["mirror", "--name", "a/b"], "--name"),
+    (["mirror", "--ratio", "\u00b2:1"], "--ratio"),           # superscript two
+    (["mirror", "--ratio", "\uff11:2"], "--ratio"),           # fullwidth one
+    (["pair", "--w", "\uff14"], "--w"),                       # fullwidth four
+    (["pair", "--fingers", "\uff14"], "--fingers"),
+    (["pair", "--w", "1_0"], "--w"),
+    (["pair", "--fingers", "1_0"], "--fingers"),
+    (["pair", "--dummies", "1_0"], "--dummies"),
+    (["pair", "--fingers", "200000"], "--fingers"),
+    (["pair", "--l", "19.72", "--fingers", "24", "--dummies", "1"], "--fingers"),   # 50 x 20.00 + 0.28 um: just over 1 mm
+    (["pair", "--fingers", "2", "--pattern", "ABBA"], "--pattern"),  # the whole row ABBA: DA at both ends
+    (["pair", "--fingers", "3", "--pattern", "ABBA"], "--pattern"),  # units of two fingers need an even count
+    (["mirror", "--ratio", "1:1", "--fingers", "2"], "--fingers"),   # one couple each: two devices for one centre
+    (["mirror", "--ratio", "1:2:2", "--fingers", "1"], "--fingers"),  # an odd count of fingers on IN
 ]
 
 
@@ -73,3 +93,51 @@ def test_an_unknown_option_exits_2(capsys):
     with pytest.raises(SystemExit) as stop:
         cli.main(["pair", "--width", "4"])
     assert stop.value.code == 2
+
+
+def test_a_row_just_inside_1_mm_is_drawn(tmp_path):
+    cell = brucell.pair(l=19.71, fingers=24, dummies=1, out=tmp_path / "gds")    # 50 x 19.99 + 0.28 um: 999.78 um
+    assert cell.gds.is_file()
+
+
+def test_a_folder_in_place_of_the_spice_file_leaves_nothing_written(tmp_path, capsys):
+    out = tmp_path / "build" / "gds"
+    (tmp_path / "build" / "spice" / "pair.spice").mkdir(parents=True)
+    assert cli.main(["pair", "-o", str(out)]) == 2
+    error = capsys.readouterr().err
+    assert "-o" in error and "Traceback" not in error
+    assert files(tmp_path) == []
+
+
+def test_a_failed_run_leaves_the_files_of_the_last_good_run_as_they_were(tmp_path):
+    out = tmp_path / "gds"
+    brucell.pair(out=out)
+    before = {path: path.read_bytes() for path in tmp_path.rglob("*") if path.is_file()}
+    with pytest.raises(brucell.BadArgument):
+        brucell.pair(w=0.415, out=out)
+    assert {path: path.read_bytes() for path in tmp_path.rglob("*") if path.is_file()} == before
+
+
+@pytest.mark.parametrize("keyword, value", [("fingers", True), ("dummies", False), ("w", True), ("l", False),
+                                            ("name", None), ("name", 7), ("pattern", None), ("dev", 1)])
+def test_the_call_refuses_a_wrong_type_and_names_keyword_and_option(tmp_path, keyword, value):
+    with pytest.raises(brucell.BadArgument) as problem:
+        brucell.pair(**{keyword: value}, out=tmp_path / "gds")
+    assert problem.value.argument == keyword
+    assert f"--{keyword} (keyword {keyword})" in str(problem.value)
+    assert files(tmp_path) == []
+
+
+def test_the_mirror_call_refuses_a_ratio_that_is_not_a_string(tmp_path):
+    with pytest.raises(brucell.BadArgument, match=r"--ratio \(keyword ratio\)"):
+        brucell.mirror(ratio=[1, 2, 2], out=tmp_path / "gds")
+
+
+@pytest.mark.parametrize("command", ["pair", "mirror"])
+def test_the_help_shows_defaults_ports_and_files(capsys, command):
+    with pytest.raises(SystemExit):
+        cli.main([command, "--help"])
+    text = capsys.readouterr().out
+    assert "(default: " in text and "ports:" in text
+    assert "OUT/CELL.gds" in text and "OUT/CELL.nets.json" in text and "OUT/../spice/CELL.spice" in text
+    assert re.search(r"at\s+most\s+1\s+mm", text)

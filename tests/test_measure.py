@@ -317,10 +317,10 @@ def test_f0_error_in_percent():
 
 
 @pytest.mark.parametrize("f0, target, match", [
-    (-1.0, F0, "--f0-hz: -1 is negative"),
-    (np.nan, F0, "--f0-hz: nan is not a finite number"),
-    (F0, 0.0, "--target-hz: 0 must be above zero"),
-    (F0, "1591.55", "--target-hz: '1591.55' is not a finite number"),
+    (-1.0, F0, "f0_hz: -1 is negative"),
+    (np.nan, F0, "f0_hz: nan is not a finite number"),
+    (F0, 0.0, "target_hz: 0 must be above zero"),
+    (F0, "1591.55", "target_hz: '1591.55' is not a finite number"),
 ])
 def test_f0_error_refuses_garbled_figures(f0, target, match):
     with pytest.raises(BadArgument, match=match):

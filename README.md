@@ -1,7 +1,7 @@
 # brucell
 
 brucell is a Python library of SKY130 layout primitives on klayout.db, and the blocks built from it.
-Each primitive is a function that takes sizes in um and writes a cell: its GDS, a SPICE subcircuit of what it drew, and a net record.
+Each primitive is a function that takes sizes in um and draws a cell: its GDS, a SPICE subcircuit of what it drew, and a net record.
 The first block is a trimmable switched-capacitor Wien-bridge oscillator.
 It follows the reference paper "The Frequency Range Improvement and Realization of SC Circuits for the Wien-Bridge Oscillator" (Shin, Lee and Kim, 1987).
 So far the library draws two cells, the pair and the mirror.
@@ -9,8 +9,13 @@ The oscillator is sized (doc/study.md) but has no schematic or layout yet.
 
 ## Two commands
 
-    make        installs Python 3.11 packages into .venv, builds every layout and netlist into build/ (the main job)
-    make test   builds, runs the unit tests, then `signoff run signoff/prims.toml` and `signoff run signoff/wien.toml`
+Build every layout and netlist into build/ (the first run installs Python packages into .venv, so it needs the package index):
+
+    make
+
+Run the unit tests, then `signoff run signoff/prims.toml` and `signoff run signoff/wien.toml`:
+
+    make test
 
 `make test` passes when the tests pass and each sign-off run ends in SIGNOFF PASS or SIGNOFF OPEN.
 Only a last line of SIGNOFF PASS is signed off.
@@ -26,20 +31,32 @@ SIGNOFF OPEN means that all that failed is listed in signoff/pending, the open i
 
 ## The bru command
 
-Each command is also a library call with the same names, and writes three files:
-build/gds/CELL.gds, build/gds/CELL.nets.json and build/spice/CELL.spice (`-o DIR` moves the first two into DIR and the SPICE into DIR/../spice).
+`make` installs `bru` into .venv. Run it as .venv/bin/bru, or after `. .venv/bin/activate` as `bru`.
+Each command is also a library call with the same names, and writes three files: CELL.gds and CELL.nets.json in the -o folder (build/gds by default) and CELL.spice in its sibling folder spice/.
+The examples write into a scratch folder, so that make's own cells in build/ stay as make built them.
 
-    bru pair --dev nfet_01v8 --w 4 --l 1 --fingers 4 --pattern ABBA --dummies 1
-        a differential pair in one row: the pattern is tiled over all fingers, with dummy fingers at each end
-    bru mirror --dev pfet_01v8 --ratio 1:2:2 --pattern common-centroid
-        a ratioed current mirror in one row, in common centroid
+A differential pair in one row, with dummy fingers at each end:
+
+    .venv/bin/bru pair --dev nfet_01v8 --w 4 --l 1 --fingers 4 --pattern ABBA --dummies 1 -o scratch/gds
+
+A ratioed current mirror in one row, in common centroid:
+
+    .venv/bin/bru mirror --dev pfet_01v8 --ratio 1:2:2 --pattern common-centroid -o scratch/gds
 
 From Python:
 
     import brucell
-    cell = brucell.pair(dev="nfet_01v8", w=4, l=1, fingers=4, pattern="ABBA", dummies=1)
+    cell = brucell.pair(dev="nfet_01v8", w=4, l=1, fingers=4, pattern="ABBA", dummies=1, out="scratch/gds")
 
-`bru pair --help` and `bru mirror --help` list every option.
+`bru pair --help` and `bru mirror --help` list every option with its default, the ports and the files.
+
+How the rows are read:
+- A pair's pattern is tiled over units of two fingers that share a drain, so ABBA over 4 fingers a device is AA BB BB AA and DA and DB get equal drains. A pattern of 2 x fingers letters is the whole row instead (ABBABAAB).
+- A mirror stands in common centroid with its fingers in couples on shared drains, so every device needs an even count of fingers.
+- A row whose matched devices would get unequal drain diffusions is refused.
+- The schematic gives every finger its drawn sa and sb, so the schematic benches see stress from the diffusion edge. Magic's extraction has no sa or sb, so the signed-off figures leave stress out (doc/prims.md).
+- The brief's pair as typed puts device A at both ends of the row: -1.55 mV of offset from stress at tt (doc/prims.md). The cell pair_ota (ABBABAAB, two dummies a side) is the balanced row that the OTA will use.
+- A row is at most 1 mm long, dummies included.
 
 ## The oscillator's models
 
