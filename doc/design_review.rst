@@ -4,7 +4,8 @@ Design review table
 Each finding of "brucell: design review of the architecture" has a row here, with its failing case
 and severity, the fix or the reason for none, the test or run that answers it, and its state. The
 two cases of the second review of the plan are DR-9 and DR-10. Rows whose code starts with S come
-from the sizing study itself. A finding is closed only when the test or run named has been made on
+from the sizing study itself, and rows starting with P from the review of the drawn pair and mirror
+(measured at commit 2b4792f). A finding is closed only when the test or run named has been made on
 the part it concerns and passed; "answered in the model" means the sampled-data model of
 doc/study.md shows it, and the circuit has still to show it.
 
@@ -88,10 +89,15 @@ Steps are those of "brucell: architecture", section 7.
        of 40 samples hold; tests/test_sizing.py.
      - Answered in the model. Open for the comparators.
    * - DR-12
-     - Signed-off figures carry no stress. High.
-     - Layout check of the stress term; balanced rows.
-     - Check cases just past the stress bound; schematic benches with drawn sa and sb.
-     - Open: comes with the pair and mirror repairs and the layout check.
+     - Signed-off figures carry no stress. High. The brief's pair as typed puts A at both ends of
+       the row.
+     - The schematic gives every finger its drawn sa, sb, ad, as, pd and ps; the balanced row
+       pair_ota (ABBABAAB) for the OTA; the mirror has 5 dummies a side by default.
+     - doc/prims.md, stress (runs F and G): with drawn sa and sb the brief's pair reads -1.55 mV at
+       each CI corner (hand 1.56 mV from the kit's kvth0), pair_ota under 1e-9 mV, the mirror's
+       err2 at most 0.30 %; tests/test_layout.py reads sa and sb back from the GDS.
+     - Open: the layout check's stress bound (brucell:check) and a sign-off on Magic's netlist with
+       drawn sa and sb are not built; the brief's pair as typed keeps its -1.55 mV.
    * - DR-13
      - The OTA's gain at the swing ends had no configuration to run in. Medium.
      - signoff/ota.toml on the locked five corners.
@@ -123,4 +129,49 @@ Steps are those of "brucell: architecture", section 7.
        Low.
      - The study uses the corrected forms and names each misprint.
      - tests/test_paper.py.
+     - Closed.
+   * - P-1
+     - The brief's pair gave DA three drain diffusions and DB two (3.36 against 2.24 um2, 25.68
+       against 17.12 um), since both end dummies shared their inner diffusion with DA. High.
+     - A tiled pattern is read in units of two fingers on a shared drain (ABBA over 4 fingers a
+       device is AA BB BB AA); a row whose matched devices get unequal drains is refused.
+     - tests/test_layout.py (drains from the GDS, within 1 %), tests/test_patterns.py (refused in
+       both orders); doc/prims.md run F: DA and DB 2.24 um2 and 17.12 um, GDS and extraction.
+     - Closed.
+   * - P-2
+     - Drains ran beside gate nets of the other side: extracted DA-GA 1.093 fF against DB-GB
+       0.838 fF, DA-GB 0.125 fF against DB-GA 0.014 fF; the mirror's IN-OUT1 3.86 fF against
+       IN-OUT2 0.76 fF. Medium.
+     - The source track stands first above the row, the drains after it; the mirror's IN drains
+       join their gate contacts in li below the row, so IN has no track above it.
+     - tests/test_layout.py (track order, no IN metal above the row); doc/prims.md run F: DA-GA
+       0.847 fF, DB-GB 0.838 fF, DA-GB 0.006 fF, DB-GA 0.014 fF, IN-OUT1 0.638 fF, IN-OUT2 0.634 fF.
+     - Closed.
+   * - P-3
+     - The net record held no diffusion region, pin or dummy, so a check reading it could not see
+       the drains. Medium.
+     - The record lists every region with its net, every pin, every finger and every dummy with the
+       net it is tied to.
+     - tests/test_layout.py compares the record's regions with those read from the GDS.
+     - Closed.
+   * - P-4
+     - Bad input wrote outside the output folder, broke the subcircuit line, left files behind a
+       crash, ran without bound, or ended in a traceback; the Python call took booleans and None.
+       Medium.
+     - brucell/inputs.py checks every argument before drawing; the three files are written to
+       temporaries and renamed only when all are ready.
+     - tests/test_inputs.py and tests/test_cli.py: each case of the review, a row just past 1 mm,
+       a folder in place of the SPICE file, a failed run after a good one.
+     - Closed.
+   * - P-5
+     - The README's commands shared their line with their description, bru was not on PATH, and
+       the example overwrote make's own cell. Low.
+     - Each command on its own line, .venv/bin/bru, examples into scratch/ with -o; the help gives
+       defaults, ports and files.
+     - tests/test_cli.py reads the help of both commands.
+     - Closed.
+   * - P-6
+     - The mirror's dummy comment said "both diffusions on the source" above a dummy on OUT2. Low.
+     - Each dummy's comment is written from the nets it was drawn on.
+     - tests/test_layout.py reads the comments of the pair's and the mirror's dummies.
      - Closed.

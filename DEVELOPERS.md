@@ -51,12 +51,18 @@ The repository's layout is in "brucell: architecture", section 5:
 Beside those:
 
     tools/        generators of committed files (gen_layers.py writes brucell/layers.py from the kit,
-                  gen_paper_tables.py writes tests/fixtures/paper_table*.csv from the reference paper)
+                  gen_paper_tables.py writes tests/fixtures/paper_table*.csv from the reference paper),
+                  and prim_figures.py, which prints the drains, couplings and stress terms of doc/prims.md
     .ci/run       CI: installs, runs make test, prints signoff/pending
 
 build/ and .venv/ are made by `make` and never committed.
 
 A new sized cell is one name in CELLS and one line `bru.NAME := ...` in the Makefile.
+
+The figures of doc/prims.md on drains, couplings and stress come from the GDS and from Magic's extraction:
+
+    make && signoff extract signoff/prims.toml pair mirror pair_ota
+    .venv/bin/python tools/prim_figures.py . --pairs pair,pair_ota --mirrors mirror
 
 ## The reference tables
 
