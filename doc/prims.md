@@ -148,11 +148,11 @@ With Vds matched, the nominal error is zero by construction and says nothing abo
 
 ## Sense of the offset loop
 
-Two checks were made with `signoff sim` on the extracted pair at tt, on the pair as it was drawn before the repair (run B):
-- A shift of GA by +1 mV (trim=1m) moved vos_mv from 0.0073 to 1.0072 mV, and trim=-1m gave -0.9926 mV.
+Two checks were made with `signoff sim` on the extracted cells at tt (run J):
+- A shift of GA by +1 mV (trim=1m) moves vos_mv from 0.0075 to 1.0075 mV, and trim=-1m gives -0.9925 mV (pair_ota: 1.0028 and -1.0000 mV).
   This fixes the sign convention. It cannot tell negative feedback from positive, since with 1e9 V/A both balance the currents.
-- At low loop gain the sense shows. With trim=1m and kloop=1e5 V/A, vos_mv = 0.848 mV, below the shift, so the loop is
-  negative, with loop gain 5.3 (vos = 1 mV x T/(1+T)). With kloop=-1e5 V/A, vos_mv = 1.218 mV, above it (T/(T-1), T = 5.7).
+- At low loop gain the sense shows. With trim=1m and kloop=1e5 V/A, vos_mv = 0.854 mV, below the shift, so the loop is
+  negative, with loop gain 5.9 (vos = 1 mV x T/(1+T)). With kloop=-1e5 V/A, vos_mv = 1.228 mV, above it (T/(T-1), T = 5.4).
   At 1e9 V/A the residual is 1/(1e9 x 53 uS), 2e-5 of vos.
 
 The stress figure gives a third check of the sign: A, with the larger stress term, has the higher Vth, and vos_mv reads negative.
@@ -253,6 +253,8 @@ All on this machine (8 cores), 2026-12-24 UTC. Runs A to D are of the cells befo
   each netlist copied over build/spice/mirror.spice, then `signoff sim signoff/prims.toml mirror_ratio --corner tt --schematic` (and ss_hot, ff_cold for 4 and 5).
 - I: commit b74787a, clean tree, `make all` then `taskset -c 0,1 signoff run signoff/prims.toml`, 06:18 UTC. SIGNOFF PASS in 93 s on 2 cores against a budget of 5 minutes.
   Then `taskset -c 2,3 signoff sim signoff/prims.toml pair_offset --corner C --samples 100` for C in ss_hot, ff_cold.
+- J: commit 1045c54, `taskset -c 0,1 signoff sim signoff/prims.toml pair_offset --corner tt --at trim=0,1m,-1m` and
+  `... pair_offset --corner tt --at kloop=1e5,-1e5 --at trim=1m`, 06:45 UTC.
 - gm/Id, Vth and gds: ngspice by hand on the decks that `signoff sim --schematic` wrote at f809172, with the devices' operating-point values printed; those decks are not kept.
 
 ## Not run
