@@ -121,8 +121,7 @@ def _write(name, d, spice_text, paths, row, items):
 
 
 def _row_text(row):
-    letters = "".join("d" if f.device == patterns.DUMMY else f.device for f in row.fingers)
-    return letters
+    return "".join("d" if f.device == patterns.DUMMY else f.device for f in row.fingers)
 
 
 def _instances(row, terminals, tie):
