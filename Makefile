@@ -25,11 +25,11 @@ bru.mirror_nmos := mirror --dev nfet_01v8 --ratio 1:4 --w 1 --l 1 --fingers 2 --
 bru.mirror_min := mirror --dev nfet_01v8 --ratio 1:1 --w 0.42 --l 0.15 --fingers 4 --name mirror_min
 bru.mirror_four := mirror --dev pfet_01v8 --ratio 2:1:3:1 --w 1 --l 0.5 --fingers 4 --dummies 0 --name mirror_four
 
-CONFIGS := signoff/prims.toml signoff/wien.toml
+CONFIGS := signoff/prims.toml signoff/ota.toml signoff/wien.toml
 
 GDS := $(CELLS:%=build/gds/%.gds)
 NETS := $(CELLS:%=build/gds/%.nets.json)
-SPICE := $(CELLS:%=build/spice/%.spice)
+SPICE := $(CELLS:%=build/spice/%.spice) build/spice/ota.spice
 
 .PHONY: all test study clean
 all: $(GDS) $(NETS) $(SPICE)
@@ -44,6 +44,10 @@ $(BRU): pyproject.toml
 build/gds/%.gds build/gds/%.nets.json build/spice/%.spice: $(SOURCES) Makefile $(BRU)
 	$(if $(bru.$*),,$(error no bru arguments for cell $*: add bru.$* to the Makefile))
 	$(BRU) $(bru.$*)
+
+# The OTA: SPICE only until its layout exists; its sizes are bru ota's defaults (bru ota --help)
+build/spice/ota.spice: $(SOURCES) Makefile $(BRU)
+	$(BRU) ota
 
 # Only a last line of SIGNOFF PASS is signed off. OPEN (all that fails is pending) exits 0 and passes here.
 # FAIL, ERROR, a crash or no verdict fails; both configurations run, so one failure does not hide the other.

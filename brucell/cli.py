@@ -1,7 +1,7 @@
 import argparse
 import sys
 
-from . import prims
+from . import amplifiers, prims
 from .errors import BadArgument
 
 ROW = "the row, dummies included, at most 1 mm long"
@@ -19,6 +19,16 @@ ports:
   S       common source
   B       body
 """
+
+OTA_ROLES = """\
+roles and their defaults (--set ROLE.KEY=VALUE replaces one):
+""" + "\n".join(f"  {role:<6}  " + ", ".join(f"{k}={v}" for k, v in keys.items()) for role, keys in amplifiers.ROLES.items()) + """
+  pair, load, top: the primitive pair; pbias, nbias (3 parts each): the primitive mirror;
+  casp, casn: the cascodes; vcp, vcn: the cascode-bias diodes
+
+ports: INP INN OUT VDD VSS IBIAS
+
+file written: OUT/../spice/CELL.spice   subcircuit (no layout yet)"""
 
 MIRROR_PORTS = """\
 ports:
@@ -72,13 +82,39 @@ def parser():
     mirror.add_argument("--name", default="mirror", help="cell and file name: a letter, then letters, digits and underscores")
     mirror.add_argument("-o", dest="out", default=prims.DEFAULT_OUT,
                         help="output folder of GDS and net record; SPICE goes to its sibling spice/")
+
+    amplifier = commands.add_parser("ota", help="the folded-cascode OTA: SPICE of the pair, load, bias mirrors and cascodes",
+                                    formatter_class=Help, epilog=OTA_ROLES)
+    amplifier.add_argument("--set", dest="sizes", action="append", default=[], metavar="ROLE.KEY=VALUE",
+                           help="replace one size or keyword of a role, as pair.w=4 or nbias.ratio=1:8:1")
+    amplifier.add_argument("--name", default="ota", help="cell and file name: a letter, then letters, digits and underscores")
+    amplifier.add_argument("-o", dest="out", default=prims.DEFAULT_OUT,
+                           help="output folder of the layout to come; SPICE goes to its sibling spice/")
     return top
+
+
+def sizes(settings):
+    """['pair.w=4', ...] -> {'pair': {'w': '4'}}; a setting given twice is refused."""
+    chosen = {}
+    for setting in settings:
+        target, equals, value = setting.partition("=")
+        role, dot, key = target.partition(".")
+        if not equals or not dot or not role or not key:
+            raise BadArgument("sizes", f"{setting!r} is not ROLE.KEY=VALUE")
+        if key in chosen.setdefault(role, {}):
+            raise BadArgument("sizes", f"{target} is set twice")
+        chosen[role][key] = value
+    return chosen
 
 
 def main(argv=None):
     arguments = vars(parser().parse_args(argv))
     command = arguments.pop("command")
     try:
+        if command == "ota":
+            spice = amplifiers.ota(sizes(arguments.pop("sizes")), **arguments)
+            print(f"bru ota: wrote {spice}")
+            return 0
         cell = getattr(prims, command)(**arguments)
     except BadArgument as problem:
         sys.stderr.write(f"bru {command}: error: {problem}\n")

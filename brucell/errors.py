@@ -1,5 +1,5 @@
 OPTIONS = {"dev": "--dev", "w": "--w", "l": "--l", "fingers": "--fingers", "dummies": "--dummies",
-           "pattern": "--pattern", "ratio": "--ratio", "name": "--name", "out": "-o"}   # keywords that bru takes
+           "pattern": "--pattern", "ratio": "--ratio", "name": "--name", "out": "-o", "sizes": "--set"}   # keywords that bru takes
 
 
 class BadArgument(ValueError):

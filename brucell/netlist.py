@@ -1,4 +1,3 @@
-"""SPICE of each cell, rendered from the Jinja2 templates in schematics/, apart from the layout code."""
 
 from pathlib import Path
 

@@ -28,6 +28,11 @@ def pair(dev="nfet_01v8", w=4, l=1, fingers=4, pattern="ABBA", dummies=1, out=No
     over units of two fingers that share a drain, or gives the whole row (2 x fingers
     letters). Dummy fingers at each end have gate and outer diffusion on B.
     """
+    return _write(*pair_parts(dev, w, l, fingers, pattern, dummies, name, out=out))
+
+
+def pair_parts(dev="nfet_01v8", w=4, l=1, fingers=4, pattern="ABBA", dummies=1, name="pair", out=None):
+    """pair's layout, SPICE text, row and plan, held in memory; out is only checked."""
     kind, w, l = _device(dev, w, l)
     fingers = inputs.count("fingers", fingers, 1, COUNT_MAX)
     dummies = inputs.count("dummies", dummies, 0, COUNT_MAX)
@@ -48,7 +53,7 @@ def pair(dev="nfet_01v8", w=4, l=1, fingers=4, pattern="ABBA", dummies=1, out=No
     _ports(d, row, ["S", "DA", "DB"], ["GA", "GB"])
     text = netlist.render("pair", name=name, model=kind["model"], w=f"{w:g}", l=f"{l:g}", fingers=fingers,
                           row=_row_text(row), dev=kind["name"], instances=_instances(row, terminals, "B"))
-    return _write(name, d, text, paths, row, items)
+    return name, d, text, paths, row, items
 
 
 def mirror(dev="pfet_01v8", ratio="1:2:2", pattern="common-centroid", w=2, l=2, fingers=2, dummies=MIRROR_DUMMIES,
@@ -59,6 +64,12 @@ def mirror(dev="pfet_01v8", ratio="1:2:2", pattern="common-centroid", w=2, l=2, 
     of w by l um. The fingers stand in one row in common centroid, in couples that share
     a drain; dummies at each end have gate and both diffusions on S.
     """
+    return _write(*mirror_parts(dev, ratio, pattern, w, l, fingers, dummies, name, out=out))
+
+
+def mirror_parts(dev="pfet_01v8", ratio="1:2:2", pattern="common-centroid", w=2, l=2, fingers=2,
+                 dummies=MIRROR_DUMMIES, name="mirror", out=None):
+    """mirror's layout, SPICE text, row and plan, held in memory; out is only checked."""
     kind, w, l = _device(dev, w, l)
     units = inputs.ratio("ratio", ratio)
     inputs.text("pattern", pattern, choices=("common-centroid", "cc"))
@@ -83,7 +94,7 @@ def mirror(dev="pfet_01v8", ratio="1:2:2", pattern="common-centroid", w=2, l=2, 
     text = netlist.render("mirror", name=name, model=kind["model"], w=f"{w:g}", l=f"{l:g}", fingers=fingers,
                           units=units, outputs=outputs, row=_row_text(row), dev=kind["name"], ratio=":".join(map(str, units)),
                           instances=_instances(row, terminals, "S"))
-    return _write(name, d, text, paths, row, items)
+    return name, d, text, paths, row, items
 
 
 def _device(dev, w, l):

@@ -1,0 +1,108 @@
+from . import devices, inputs, netlist, prims, tech
+from .errors import BadArgument
+
+# Subcells drawn by the primitives, each with the primitive's own keywords
+PRIMITIVES = {
+    "pair": ("pair", "n", {"dev": "nfet_01v8", "w": 4, "l": 1, "fingers": 4, "pattern": "ABBABAAB", "dummies": 2}),
+    "load": ("pair", "n", {"dev": "nfet_01v8", "w": 1, "l": 2, "fingers": 4, "pattern": "ABBABAAB", "dummies": 2}),
+    "top": ("pair", "p", {"dev": "pfet_01v8", "w": 1, "l": 4, "fingers": 24, "pattern": "ABBABAAB", "dummies": 2}),
+    "pbias": ("mirror", "p", {"dev": "pfet_01v8", "ratio": "1:1:1", "w": 1, "l": 4, "fingers": 4, "dummies": 5}),
+    "nbias": ("mirror", "n", {"dev": "nfet_01v8", "ratio": "1:8:1", "w": 1, "l": 2, "fingers": 4, "dummies": 5}),
+}
+
+# Lone devices: the cascodes and the two cascode-bias diodes
+LONE = {
+    "casp": ("p", {"dev": "pfet_01v8", "w": 4, "l": 1}),
+    "casn": ("n", {"dev": "nfet_01v8", "w": 4, "l": 1}),
+    "vcp": ("p", {"dev": "pfet_01v8", "w": 0.42, "l": 6}),
+    "vcn": ("n", {"dev": "nfet_01v8", "w": 0.42, "l": 10}),
+}
+
+# parts of each mirror's ratio: the input and its outputs, as the template wires them
+RATIO_PARTS = {"pbias": 3, "nbias": 3}
+ROLES = {**{role: keys for role, (_, _, keys) in PRIMITIVES.items()}, **{role: keys for role, (_, keys) in LONE.items()}}
+
+
+def ota(sizes=None, out=None, name="ota"):
+    """The folded-cascode OTA as one SPICE subcircuit, ports INP INN OUT VDD VSS IBIAS.
+
+    sizes maps a role (pair, load, top, pbias, nbias, casp, casn, vcp, vcn) to keywords that
+    replace its defaults: the primitive's own (dev, w, l, fingers, pattern, dummies, ratio)
+    or, for a lone device, dev, w and l. The pair, the load, the top sources and both bias mirrors are drawn
+    by the primitives in memory, so each finger keeps its drawn sa and sb. Only the SPICE
+    file is written; the OTA has no layout yet.
+    """
+    name = inputs.name("name", name)
+    chosen = _sizes(sizes)
+    subcells, cells = [], {}
+    for role, (primitive, channel, _) in PRIMITIVES.items():
+        keys = chosen[role]
+        _channel(role, keys["dev"], channel)
+        if role in RATIO_PARTS:
+            _ratio_parts(role, keys["ratio"])
+        parts = prims.pair_parts if primitive == "pair" else prims.mirror_parts
+        cell = f"{name}_{role}"
+        try:
+            _, _, text, _, _, _ = parts(name=cell, out=out, **keys)
+        except BadArgument as problem:
+            raise BadArgument("sizes", f"{role}.{problem.argument}: {problem.problem}") from None
+        subcells.append(text.rstrip("\n"))
+        cells[role] = cell
+    lone = {role: _lone(role, chosen[role], channel) for role, (channel, _) in LONE.items()}
+    _, spice, _ = prims._outputs(out, name)
+    text = netlist.render("ota", name=name, subcells=subcells, cells=cells, lone=lone,
+                          pbias=chosen["pbias"], nbias=chosen["nbias"])
+    inputs.write_all([(spice, text)])
+    return spice
+
+
+def _sizes(sizes):
+    if sizes is None:
+        sizes = {}
+    if not isinstance(sizes, dict):
+        raise BadArgument("sizes", f"{inputs.shown(sizes)} is not a mapping of role to keywords")
+    chosen = {}
+    for role in sizes:
+        if role not in ROLES:
+            raise BadArgument("sizes", f"{inputs.shown(role)} is not a role; roles: {', '.join(ROLES)}")
+    for role, defaults in ROLES.items():
+        given = sizes.get(role, {})
+        if not isinstance(given, dict):
+            raise BadArgument("sizes", f"{role}: {inputs.shown(given)} is not a mapping of keyword to value")
+        for key in given:
+            if key not in defaults:
+                raise BadArgument("sizes", f"{role}: {inputs.shown(key)} is not one of its keywords ({', '.join(defaults)})")
+        chosen[role] = {**defaults, **given}
+    return chosen
+
+
+def _channel(role, dev, channel):
+    try:
+        kind = tech.device(inputs.text("dev", dev))
+    except BadArgument as problem:
+        raise BadArgument("sizes", f"{role}.dev: {problem.problem}") from None
+    if kind["nwell"] != (channel == "p"):
+        raise BadArgument("sizes", f"{role}.dev: {dev} is not a {channel}-channel device, which the {role} needs")
+    return kind
+
+
+def _ratio_parts(role, ratio):
+    try:
+        units = inputs.ratio("ratio", ratio)
+    except BadArgument as problem:
+        raise BadArgument("sizes", f"{role}.ratio: {problem.problem}") from None
+    if len(units) != RATIO_PARTS[role]:
+        raise BadArgument("sizes", f"{role}.ratio: {ratio} has {len(units)} parts; the OTA wires {RATIO_PARTS[role]}")
+
+
+def _lone(role, keys, channel):
+    """One finger as a row would draw it alone: its sa, sb and end diffusions."""
+    kind = _channel(role, keys["dev"], channel)
+    try:
+        w = inputs.number("w", keys["w"], kind["w_min"], kind["w_max"], grid_um=tech.GRID * tech.DBU)
+        l = inputs.number("l", keys["l"], kind["l_min"], kind["l_max"], grid_um=tech.GRID * tech.DBU)
+    except BadArgument as problem:
+        raise BadArgument("sizes", f"{role}.{problem.argument}: {problem.problem}") from None
+    end = devices.geometry(tech.nm(l))[0] * tech.DBU
+    return {"model": kind["model"], "w": f"{w:g}", "l": f"{l:g}", "sa": f"{end:g}", "sb": f"{end:g}",
+            "area": f"{w * end:.6g}", "perimeter": f"{2 * (w + end):.6g}"}
