@@ -269,3 +269,33 @@ def test_operating_point_is_a_fixed_point():
     assert np.ptp(record.first[:, 0]) < 1e-9
     # VOUT by hand: 3 x 3 mV from the first integrator, -4 x 4 mV from stage A, 2 x -1 mV from stage B
     assert record.vout[0, 0] == pytest.approx(9e-3 - 16e-3 - 2e-3, abs=0.1e-3)
+
+
+def test_offsets_turned_over_negate_every_draw():
+    from brucell.sizing import study
+    drawn = study.offsets_for(8, 3, corner="ss_hot")
+    over = study.offsets_for(8, 3, corner="ss_hot", sense=-1)
+    for a, b in zip(drawn.ota, over.ota):
+        assert np.array_equal(a, -b)
+    for field in ("high", "low", "compare", "limit_high", "limit_low"):
+        assert np.array_equal(getattr(drawn, field), -getattr(over, field))
+        assert np.any(getattr(drawn, field) != 0)
+    # each comparator its own draw, the trackers included
+    fields = [drawn.high, drawn.low, drawn.compare, drawn.limit_high, drawn.limit_low]
+    assert len({tuple(np.round(f, 12)) for f in fields}) == 5
+    with pytest.raises(ValueError, match="sense"):
+        study.offsets_for(8, 3, sense=0)
+
+
+def test_offsets_take_the_simulated_sigma_of_the_corner():
+    from brucell.sizing import study
+    unit = loop.draw_offsets(4000, 3, 1.0, 1.0, 1.0, 1.0)
+    for corner, sigma in study.OTA_OFFSET_SIGMA.items():
+        drawn = study.offsets_for(4000, 3, corner=corner)
+        assert np.allclose(drawn.ota[0], sigma * unit.ota[0])
+        assert np.allclose(drawn.high, study.CANCELLED_SIGMA * unit.high)
+    # None keeps the brief's pair as a pfet, 2.07 mV
+    assert np.allclose(study.offsets_for(4000, 3).ota[0], 2.070e-3 * unit.ota[0], rtol=1e-3)
+    assert study.ota_design("ff_cold").gain_db == study.OTA_GAIN_DB["ff_cold"]
+    with pytest.raises(KeyError):
+        study.ota_design("nokit")

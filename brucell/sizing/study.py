@@ -12,7 +12,12 @@ SEED = 7
 SAMPLES = 40
 CORNERS = ("tt", "ss_hot", "ff_cold")
 GAIN_DB = 66.0              # the OTA's least gain, the study's figure for every corner
-OTA_PAIR = ("pfet_01v8", 4.0, 1.0, 4)        # the brief's pair, 4 x 1 um, 4 fingers a side
+OTA_PAIR = ("pfet_01v8", 4.0, 1.0, 4)        # the brief's pair as a pfet, the draw before the OTA existed
+# The OTA as simulated on its schematic (signoff/ota.toml at dfc215d): the least of gain_vcm,
+# gain_top and gain_bottom from `signoff run`, and the sigma of 100 samples of ota_dc's vos_mv
+# from `signoff sim signoff/ota.toml ota_dc --corner C --samples 100`
+OTA_GAIN_DB = {"tt": 81.57, "ss_hot": 79.70, "ff_cold": 80.12}
+OTA_OFFSET_SIGMA = {"tt": 1.737e-3, "ss_hot": 1.75e-3, "ff_cold": 1.76e-3}
 COMPARATOR_PAIR = ("nfet_01v8", 0.5, 0.5, 1)  # a small comparator pair before cancelling
 OTA_UNITY_HZ = 3e6          # the OTA's least unity-gain frequency with its load
 SETTLE_CLOCKS = 8000
@@ -128,45 +133,66 @@ def n_cap_section():
 CANCELLED_SIGMA = 1e-3      # residual comparator offset after cancelling, the sensor's requirement
 
 
-def offsets_for(samples, seed, cancelled=True):
-    ota = loop.pair_offset_sigma(*OTA_PAIR)
+def offsets_for(samples, seed, cancelled=True, corner=None, sense=1):
+    """Every OTA's and every comparator's offset, each its own draw; sense=-1 turns all of them over.
+
+    corner takes the simulated OTA's sigma at that corner; None, the brief's pair as a pfet.
+    """
+    ota = loop.pair_offset_sigma(*OTA_PAIR) if corner is None else OTA_OFFSET_SIGMA[corner]
     comparator = CANCELLED_SIGMA if cancelled else loop.pair_offset_sigma(*COMPARATOR_PAIR)
-    return loop.draw_offsets(samples, seed, ota, comparator, comparator, comparator)
+    drawn = loop.draw_offsets(samples, seed, ota, comparator, comparator, comparator)
+    if sense not in (1, -1):
+        raise ValueError(f"sense is 1 or -1, not {sense!r}")
+    return loop.Offsets(tuple(sense * v for v in drawn.ota), *(sense * getattr(drawn, f)
+                        for f in ("high", "low", "compare", "limit_high", "limit_low")))
+
+
+def ota_design(corner, **changes):
+    """The loop with the simulated OTA's least gain at this corner."""
+    return replace(loop.Design(), gain_db=OTA_GAIN_DB[corner], **changes)
 
 
 def monte_carlo_section(model="lib", cancelled=True, search=True, corners=CORNERS, centred=True):
     title = "kit library (sw_mm_cmim)" if model == "lib" else "model file in libs.ref (2.8 %)"
     lines = [f"## DR-1: {SAMPLES} samples, MIM mismatch of the {title}, "
-             f"comparator offsets {'cancelled' if cancelled else 'as drawn'}"
+             f"comparator offsets {'cancelled' if cancelled else 'as drawn'}, each draw in both senses"
              f"{'' if centred else ', limiter thresholds about VCM'}", ""]
-    design = replace(loop.Design(), gain_db=GAIN_DB, centred=centred)
     misses = []
     for corner in corners:
-        caps = loop.capacitors(design, corner, SAMPLES, seed=SEED, model=model)
-        offsets = offsets_for(SAMPLES, SEED + 1, cancelled)
-        rows = settled(design, caps, offsets=offsets)
-        trims = [trimmed(design, caps, offsets, k) for k in range(SAMPLES)] if search else []
-        vpp = [r["vpp_mv"] for r in rows]
-        fund = [r["fundamental_mvpp"] for r in rows]
-        thd = [r["thd_dbc"] for r in rows]
-        f0 = [r["f0_err_pct"] for r in rows]
-        codes = [r["code_low"] for r in rows] + [r["code_high"] for r in rows]
-        lines.append(f"{corner}: vpp {min(vpp):.1f} to {max(vpp):.1f} mV (fundamental {min(fund):.1f} to {max(fund):.1f}), "
-                     f"THD {min(thd):.1f} to {max(thd):.1f} dBc, f0 error at mid code {min(f0):+.3f} to {max(f0):+.3f}%, "
-                     f"amplitude code {min(codes)} to {max(codes)}, largest OTA output {max(r['swing_mv'] for r in rows):.0f} mV")
-        if trims:
-            errors = [t.trim_err_pct for t in trims]
-            lines.append(f"{corner}: trimmed f0 error {min(errors):+.3f} to {max(errors):+.3f}%, codes "
-                         f"{min(t.code for t in trims)} to {max(t.code for t in trims)}")
-        for k, r in enumerate(rows):
-            if not (340 <= r["vpp_mv"] <= 460 and r["thd_dbc"] <= -45 and 340 <= r["fundamental_mvpp"] <= 460):
-                misses.append(f"{corner} sample {k}: vpp {r['vpp_mv']:.1f} mV, fundamental {r['fundamental_mvpp']:.1f} mVpp, "
-                              f"THD {r['thd_dbc']:.1f} dBc")
-        lines.append("")
-    inside = len(corners) * SAMPLES - len(misses)
-    lines.append(f"Within 340 to 460 mVpp at -45 dBc or better: {inside} of {len(corners) * SAMPLES}.")
+        for sense in (1, -1):
+            misses += monte_carlo_corner(lines, model, cancelled, search, corner, centred, sense)
+    inside = 2 * len(corners) * SAMPLES - len(misses)
+    lines.append(f"Within 340 to 460 mVpp at -45 dBc or better: {inside} of {2 * len(corners) * SAMPLES}.")
     lines += [f"- miss: {m}" for m in misses]
     return lines
+
+
+def monte_carlo_corner(lines, model, cancelled, search, corner, centred, sense):
+    design = ota_design(corner, centred=centred)
+    misses = []
+    caps = loop.capacitors(design, corner, SAMPLES, seed=SEED, model=model)
+    offsets = offsets_for(SAMPLES, SEED + 1, cancelled, corner=corner, sense=sense)
+    corner = f"{corner} ({'as drawn' if sense > 0 else 'turned over'})"
+    rows = settled(design, caps, offsets=offsets)
+    trims = [trimmed(design, caps, offsets, k) for k in range(SAMPLES)] if search else []
+    vpp = [r["vpp_mv"] for r in rows]
+    fund = [r["fundamental_mvpp"] for r in rows]
+    thd = [r["thd_dbc"] for r in rows]
+    f0 = [r["f0_err_pct"] for r in rows]
+    codes = [r["code_low"] for r in rows] + [r["code_high"] for r in rows]
+    lines.append(f"{corner}: vpp {min(vpp):.1f} to {max(vpp):.1f} mV (fundamental {min(fund):.1f} to {max(fund):.1f}), "
+                 f"THD {min(thd):.1f} to {max(thd):.1f} dBc, f0 error at mid code {min(f0):+.3f} to {max(f0):+.3f}%, "
+                 f"amplitude code {min(codes)} to {max(codes)}, largest OTA output {max(r['swing_mv'] for r in rows):.0f} mV")
+    if trims:
+        errors = [t.trim_err_pct for t in trims]
+        lines.append(f"{corner}: trimmed f0 error {min(errors):+.3f} to {max(errors):+.3f}%, codes "
+                     f"{min(t.code for t in trims)} to {max(t.code for t in trims)}")
+    for k, r in enumerate(rows):
+        if not (340 <= r["vpp_mv"] <= 460 and r["thd_dbc"] <= -45 and 340 <= r["fundamental_mvpp"] <= 460):
+            misses.append(f"{corner} sample {k}: vpp {r['vpp_mv']:.1f} mV, fundamental {r['fundamental_mvpp']:.1f} mVpp, "
+                          f"THD {r['thd_dbc']:.1f} dBc")
+    lines.append("")
+    return misses
 
 
 def ota_offset_section():
@@ -221,21 +247,23 @@ def startup_section():
 
 def startup_monte_carlo_section():
     lines = ["## DR-15: start-up of the 40 samples with their offsets", ""]
-    lines.append("| mismatch | corner | kick on VOUT | peak after RSTN, mVpp | settle_ms | final vpp, mV |")
-    lines.append("|---|---|---|---|---|---|")
-    design = replace(loop.Design(), gain_db=GAIN_DB)
-    width, clocks = design.window, 6000
+    lines.append("| mismatch | corner | offsets | kick on VOUT | peak after RSTN, mVpp | settle_ms | final vpp, mV |")
+    lines.append("|---|---|---|---|---|---|---|")
     for model in ("lib", "ref"):
         for corner in CORNERS:
-            for kick in (1e-3, 5e-3):
+            design = ota_design(corner)
+            width, clocks = design.window, 6000
+            for kick, sense in ((1e-3, 1), (1e-3, -1), (5e-3, 1), (5e-3, -1)):
                 caps = loop.capacitors(design, corner, SAMPLES, seed=SEED, model=model)
-                record = loop.run(design, caps, clocks, kick=kick / 3, offsets=offsets_for(SAMPLES, SEED + 1))
+                offsets = offsets_for(SAMPLES, SEED + 1, corner=corner, sense=sense)
+                record = loop.run(design, caps, clocks, kick=kick / 3, offsets=offsets)
                 reads = np.array([np.ptp(record.vout[k:k + width], axis=0) for k in range(0, clocks - width + 1, width)])
                 outside = (reads < 0.34) | (reads > 0.46)
                 settle = [(np.flatnonzero(outside[:, j])[-1] + 1) * width * loop.T * 1e3 if outside[:, j].any() else 0.0
                           for j in range(SAMPLES)]
                 final = reads[-10:].mean(axis=0) * 1e3
-                lines.append(f"| {model} | {corner} | {1e3 * kick:.0f} mV | {1e3 * reads.max(axis=0).min():.0f} to "
+                lines.append(f"| {model} | {corner} | {'as drawn' if sense > 0 else 'turned over'} | {1e3 * kick:.0f} mV | "
+                             f"{1e3 * reads.max(axis=0).min():.0f} to "
                              f"{1e3 * reads.max(axis=0).max():.0f} | {min(settle):.1f} to {max(settle):.1f} | "
                              f"{final.min():.0f} to {final.max():.0f} |")
     return lines
