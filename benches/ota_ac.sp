@@ -1,4 +1,4 @@
-ota_ac: open-loop gain of the OTA at three output levels, its swing, unity-gain frequency and phase margin
+ota_ac: open-loop gain of the OTA at three output levels, its swing and its unity-gain frequency
 * The load is stage A's in phase 1, the position whose closed loop is the slowest (doc/ota.md):
 * stage B's two input units to its virtual ground, and the 2 U feedback in series with the 6 U
 * on the summing node, 3.5 U of kit MIM units in all.
@@ -7,7 +7,7 @@ ota_ac: open-loop gain of the OTA at three output levels, its swing, unity-gain 
 * gain_vcm_db, gain_top_db, gain_bottom_db: at OUT = VCM, VCM + 0.35 V and VCM - 0.35 V.
 * swing_v: the widest range about VCM, in 10 mV steps, over which every step holds 66 dB;
 * swing_top_v and swing_bottom_v are its ends.
-* ugf_mhz and phase_margin_deg at OUT = VCM.
+* ugf_mhz at OUT = VCM, and open_loop_pm_deg there for reading only (ota_loop holds the margin).
 
 .param vcm=0.9 ibias=0.25u
 
@@ -53,11 +53,11 @@ meas ac ugf when vdb(out)=0
 let phase = 180/pi*cph(v(out))
 meas ac phase_at_ugf find phase at=ugf
 let ugf_mhz = ugf/1e6
-let phase_margin_deg = 180 + phase_at_ugf
+let open_loop_pm_deg = 180 + phase_at_ugf
 let gain_vcm_db = gain_1hz
 echo "gain_vcm_db = $&gain_vcm_db"
 echo "ugf_mhz = $&ugf_mhz"
-echo "phase_margin_deg = $&phase_margin_deg"
+echo "open_loop_pm_deg = $&open_loop_pm_deg"
 destroy all
 
 * the swing ends

@@ -1,5 +1,6 @@
 ota_op: small-signal figures of the OTA's devices at its operating point, for the hand figures of doc/ota.md
-* Unity feedback at VCM as in ota_dc. Each figure is the sum over one side's fingers, in uS, uA or fF;
+* Unity feedback at VCM as in ota_dc. Each figure is the sum over one side's fingers, in uS, uA or fF,
+* and the drain-source voltages of the top source, the load and the tail;
 * only the schematic names its fingers (signoff sim signoff/ota.toml ota_op --schematic).
 
 .param vcm=0.9 ibias=0.25u
@@ -61,6 +62,13 @@ let gm_cp_us = 1e6*gm_cp
 let gds_cp_us = 1e6*gds_cp
 let gm_cn_us = 1e6*gm_cn
 let gds_cn_us = 1e6*gds_cn
+* headroom of the sources
+let vsd_top_v = v(vdd) - v(xdut.fa)
+let vds_load_v = v(xdut.y2)
+let vds_tail_v = v(xdut.tail)
+echo "vsd_top_v = $&vsd_top_v"
+echo "vds_load_v = $&vds_load_v"
+echo "vds_tail_v = $&vds_tail_v"
 echo "id_in_ua = $&id_in_ua"
 echo "gm_in_us = $&gm_in_us"
 echo "gds_in_us = $&gds_in_us"

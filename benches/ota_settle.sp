@@ -1,12 +1,14 @@
-ota_settle: a step of 0.35 V at the OTA's output in two closed-loop SC positions, both senses
+ota_settle: a step of 0.35 V at the OTA's output in each closed-loop SC position, both senses
 * Stage A in phase 1 (feedback factor 0.25): 2 U feedback, 6 U in, stage B's 2 U input as load.
 * Second integrator in phase 1 (0.83): 7 U integrating and 3 U damping as 10 U feedback, its
 * input and loop-input units as 2 U in, stage A's 6 U of input as load.
+* First integrator in phase 2 (0.91) and stage B in phase 1 (0.5), each with the 1 U of
+* compensation that the block draws at its output.
 * Each OTA starts in unity feedback through a reset switch across its feedback, which opens
 * 3 ns (the non-overlap) before its input steps at t0 = 1 us; the input step is sized for an
 * output step of 0.35 V, to the swing's end, up in one copy and down in the other.
 * settle_us: from t0 to the last time OUT stands more than 0.05 % of the step (175 uV) from its
-* value 20 us later; printed once a copy, so that each of the four is judged.
+* value 20 us later; printed once a copy, so that each of the eight is judged.
 
 .param vcm=0.9 ibias=0.25u step=0.35
 .model reset sw vt=0.9 vh=0.1 ron=100 roff=1e15
@@ -93,10 +95,68 @@ xid_l4 oid 0 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xid_l5 oid 0 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xid_l6 oid 0 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
+* first integrator, up and down: 10 U feedback, 1 U in, 2 U load with its compensation unit
+xi1u cm sni1u oi1u vdd 0 bii1u ota
+ibi1u bii1u 0 {ibias}
+vini1u ini1u 0 pwl(0 {vcm} 1u {vcm} 1.001u {vcm - 10*step})
+si1u oi1u sni1u rst 0 reset
+xi1u_f1 oi1u sni1u sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xi1u_f2 oi1u sni1u sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xi1u_f3 oi1u sni1u sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xi1u_f4 oi1u sni1u sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xi1u_f5 oi1u sni1u sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xi1u_f6 oi1u sni1u sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xi1u_f7 oi1u sni1u sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xi1u_f8 oi1u sni1u sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xi1u_f9 oi1u sni1u sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xi1u_f10 oi1u sni1u sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xi1u_i1 ini1u sni1u sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xi1u_l1 oi1u 0 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xi1u_l2 oi1u 0 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+
+xi1d cm sni1d oi1d vdd 0 bii1d ota
+ibi1d bii1d 0 {ibias}
+vini1d ini1d 0 pwl(0 {vcm} 1u {vcm} 1.001u {vcm + 10*step})
+si1d oi1d sni1d rst 0 reset
+xi1d_f1 oi1d sni1d sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xi1d_f2 oi1d sni1d sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xi1d_f3 oi1d sni1d sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xi1d_f4 oi1d sni1d sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xi1d_f5 oi1d sni1d sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xi1d_f6 oi1d sni1d sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xi1d_f7 oi1d sni1d sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xi1d_f8 oi1d sni1d sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xi1d_f9 oi1d sni1d sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xi1d_f10 oi1d sni1d sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xi1d_i1 ini1d sni1d sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xi1d_l1 oi1d 0 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xi1d_l2 oi1d 0 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+
+* stage B, up and down: 2 U feedback, 2 U in, 1 U of compensation as load
+xbu cm snbu obu vdd 0 bibu ota
+ibbu bibu 0 {ibias}
+vinbu inbu 0 pwl(0 {vcm} 1u {vcm} 1.001u {vcm - 1*step})
+sbu obu snbu rst 0 reset
+xbu_f1 obu snbu sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xbu_f2 obu snbu sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xbu_i1 inbu snbu sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xbu_i2 inbu snbu sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xbu_l1 obu 0 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+
+xbd cm snbd obd vdd 0 bibd ota
+ibbd bibd 0 {ibias}
+vinbd inbd 0 pwl(0 {vcm} 1u {vcm} 1.001u {vcm + 1*step})
+sbd obd snbd rst 0 reset
+xbd_f1 obd snbd sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xbd_f2 obd snbd sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xbd_i1 inbd snbd sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xbd_i2 inbd snbd sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xbd_l1 obd 0 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+
 .control
 set num_threads=1
 tran 20n 21u
-foreach out oau oad oiu oid
+foreach out oau oad oiu oid oi1u oi1d obu obd
   meas tran final find v($out) at=21u
   let error = abs(v($out) - final)
   meas tran last when error=175e-6 fall=last
