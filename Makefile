@@ -50,7 +50,7 @@ build/spice/ota.spice: $(SOURCES) Makefile $(BRU)
 	$(BRU) ota
 
 # Only a last line of SIGNOFF PASS is signed off. OPEN (all that fails is pending) exits 0 and passes here.
-# FAIL, ERROR, a crash or no verdict fails; both configurations run, so one failure does not hide the other.
+# FAIL, ERROR, a crash or no verdict fails; every configuration runs, so one failure does not hide another.
 test: all
 	$(VENV)/bin/pytest -q
 	status=0; \

@@ -4,8 +4,8 @@ Design review table
 Each finding of "brucell: design review of the architecture" has a row here, with its failing case
 and severity, the fix or the reason for none, the test or run that answers it, and its state. The
 two cases of the second review of the plan are DR-9 and DR-10. Rows whose code starts with S come
-from the sizing study itself, and rows starting with P from the review of the drawn pair and mirror
-(measured at commit 2b4792f). A finding is closed only when the test or run named has been made on
+from the sizing study itself, rows starting with P from the review of the drawn pair and mirror
+(measured at commit 2b4792f), and rows starting with O from the OTA's own benches (doc/ota.md). A finding is closed only when the test or run named has been made on
 the part it concerns and passed; "answered in the model" means the sampled-data model of
 doc/study.md shows it, and the circuit has still to show it.
 
@@ -26,8 +26,11 @@ Steps are those of "brucell: architecture", section 7.
      - Soft limiter (1 % gain step above 0.95 Vref about the wave's centre) with a slow integral
        loop, a 128-code bank of 0.1 % steps, once every 80 clocks.
      - doc/study.md, DR-1: 40 samples at each CI corner with the kit's MIM mismatch (both of its
-       constants), every OTA's and comparator's offset and 66 dB OTAs; tests/test_sizing.py.
-     - Answered in the model. Open for the circuit (limiter, osc bench, amplitude_mc rows).
+       constants), every OTA's and comparator's offset in both polarities, and the simulated OTA's
+       gain and offset sigma at each corner: 240 of 240 runs hold in both draws (sections mc and
+       mc_ref at a61557f); tests/test_sizing.py.
+     - Answered in the model with the simulated OTA. Open for the circuit (limiter, osc bench,
+       amplitude_mc rows).
    * - DR-2
      - The osc bench read an amplitude that had not settled. High.
      - The osc bench runs by count until the peak changes by less than 0.1 % a period.
@@ -62,7 +65,9 @@ Steps are those of "brucell: architecture", section 7.
      - The gain stage swung to within 0.21 V of the rails. High.
      - VOUT is the gain stage's output; every OTA stays within VCM +- 0.35 V.
      - OTA rows gain_top and gain_bottom at ss_cold and ff_hot; the model's largest OTA output.
-     - Open: comes with the OTA (signoff/ota.toml).
+       `signoff run signoff/ota.toml` at 0d89eb6 on the schematic: 81.47 and 82.38 dB at ss_cold,
+       79.52 and 81.85 dB at ff_hot (limit 66); the DR-1 runs' largest OTA output is 237 mV.
+     - Closed for the OTA's schematic. Its layout items are pending (brucell:cell:ota).
    * - DR-8
      - The full review run did not fit its budget. Medium.
      - Budget of 150 minutes on 8 cores, run in the background.
@@ -73,8 +78,11 @@ Steps are those of "brucell: architecture", section 7.
        24 mVpp. High. In the project's loop the first integrator sets the selector's DC level.
      - VOUT is sensed peak to peak; the limiter's thresholds stand about the wave's own centre.
      - doc/study.md, DR-9: 4 mV on each OTA in both polarities moves VOUT's mean by up to 16 mV
-       and the held amplitude by under 1 mV; tests/test_sizing.py checks the mean by hand.
-     - Answered in the model. Open for the limiter and the amplitude_mc rows.
+       and the held amplitude by under 1 mV; tests/test_sizing.py checks the mean by hand. The
+       DR-1 runs draw every OTA's offset from the simulated OTA's sigma (1.74 to 1.76 mV), as drawn
+       and turned over.
+     - Answered in the model with the simulated OTA. Open for the limiter and the amplitude_mc
+       rows.
    * - DR-10
      - Benches read VOUT in one phase only, so a reset or a step in the other phase passed. High.
      - VOUT changes only in phase 1 and is held through phase 2 in the project's timing; the osc
@@ -85,9 +93,13 @@ Steps are those of "brucell: architecture", section 7.
      - The peak trackers' offsets were left out: a tracker that follows the wave reads the peak
        low. High.
      - Every comparator of the sensor and the limiter is offset-cancelled to 1 mV sigma.
-     - doc/study.md, DR-11: +18 mV in a tracker holds 494 to 511 mVpp; with offsets as drawn 15
-       of 40 samples hold; tests/test_sizing.py.
-     - Answered in the model. Open for the comparators.
+     - doc/study.md, DR-11: +18 mV in a tracker holds 494 to 511 mVpp. In the DR-1 runs every
+       comparator, both peak trackers included, has its own draw at 1 mV sigma and meets it in both
+       polarities: 240 of 240 hold. Left as drawn (18.9 mV sigma), 34 of 80 hold (mc_raw at
+       a61557f); tests/test_sizing.py checks that every comparator has its own draw and that the
+       turned-over draw negates each.
+     - Answered in the model. Open for the comparators and for the schematic case with tracker
+       offsets of 4 sigma in each polarity.
    * - DR-12
      - Signed-off figures carry no stress. High. The brief's pair as typed puts A at both ends of
        the row.
@@ -97,26 +109,34 @@ Steps are those of "brucell: architecture", section 7.
        each CI corner (hand 1.56 mV from the kit's kvth0), pair_ota under 1e-9 mV, the mirror's
        err2 at most 0.30 %; tests/test_layout.py reads sa and sb back from the GDS.
      - Open: the layout check's stress bound (brucell:check) and a sign-off on Magic's netlist with
-       drawn sa and sb are not built; the brief's pair as typed keeps its -1.55 mV.
+       drawn sa and sb are not built; the brief's pair as typed keeps its -1.55 mV. The OTA's
+       schematic carries every primitive finger's sa and sb: its systematic offset is -0.018 to
+       -0.033 mV over the five corners, and -0.025 to -0.032 mV with sa and sb taken out (doc/ota.md),
+       so stress moves it by under 0.01 mV.
    * - DR-13
      - The OTA's gain at the swing ends had no configuration to run in. Medium.
-     - signoff/ota.toml on the locked five corners.
-     - The OTA issue's run of signoff/ota.toml.
-     - Open. The lock (signoff/ota.limits.toml) is copied.
+     - signoff/ota.toml on the locked five corners, run by `make test`.
+     - `taskset -c 0,1 signoff run signoff/ota.toml` at 0d89eb6: 122 s of wall time on 2 cores,
+       against 10 minutes; every row at all five corners.
+     - Closed for the schematic.
    * - DR-14
      - A starred pending row hid failing schematic items. Medium.
      - The OTA's rows are named exactly.
-     - signoff/pending holds each ota:spec row by name.
+     - signoff/pending holds each ota:spec row by its exact name, for its layout item only; the run
+       at 0d89eb6 ended SIGNOFF OPEN with the nine schematic items met and only the nine layout
+       items open.
      - Closed for the list; holds at each review.
    * - DR-15
      - The amplitude count wound up during start-up and clipped VOUT for tens of ms. High.
      - The count holds its start code until VOUT first reaches 0.95 Vref, then drops by the loop
        gain's excess, read from the time VOUT took to grow from Vref/8.
      - doc/study.md, DR-15: from 1 mV at both 1.4 % tails the peak after RSTN is at most 430 mVpp
-       and settle_ms at most 20.0 ms (457 mVpp and 17.6 ms over 40 samples with offsets); without
-       it VOUT clips and settles after 53 to 60 ms. From a 5 mV kick one draw peaks at 469 mVpp.
-     - Answered in the model, with the 5 mV overshoot as a weakness. Open for the limiter and the
-       startup bench.
+       and settle_ms at most 20.0 ms (454 mVpp and 16.0 ms over 40 samples with the simulated
+       OTA's offsets in both polarities, startup_mc at a61557f); without it VOUT clips and settles
+       after 53 to 60 ms. From a 5 mV kick the draws peak at up to 503 mVpp (469 mVpp in the first
+       run, one polarity).
+     - Answered in the model, with the 5 mV overshoot as a weakness that the second run made
+       larger. Open for the limiter and the startup bench.
    * - S-1
      - Limiter thresholds about VCM turned OTA offsets into distortion: 13 of 40 samples fell
        between -45 and -42.7 dBc, with vpp up to 455 mV. High.
@@ -175,3 +195,25 @@ Steps are those of "brucell: architecture", section 7.
      - Each dummy's comment is written from the nets it was drawn on.
      - tests/test_layout.py reads the comments of the pair's and the mirror's dummies.
      - Closed.
+   * - O-1
+     - With only their own loads, the first integrator and stage B had 55.8 and 54.7 degrees of
+       loop phase margin at ff_cold (ota_loop by hand at 0d89eb6, without compensation). Medium.
+     - 1 U of MIM from each of those two outputs to VSS, which the block must draw; the OTA is not
+       changed. Shorter cascodes or a smaller load also reached about 62 degrees, at 8.6 dB of gain
+       or about 2.1 mV of offset sigma.
+     - The phase_margin row on ota_loop, all four positions: at least 66.4 degrees (ff_cold) at
+       0d89eb6.
+     - Closed for the OTA's schematic. Open for the block, which must draw the two units.
+   * - O-2
+     - The second integrator loads the OTA with 7.67 U, where its unity-gain frequency is 1.62 MHz
+       at ss_hot, under the study's 3 MHz, which the ugf row reads with stage A's 3.5 U. Low.
+     - None to the OTA: stage A is the slowest closed loop (14 U/gm against 9.2 U/gm).
+     - The settling row runs all four positions: at most 1.82 us (ss_hot, second integrator)
+       against 4.997 us.
+     - Closed for the schematic.
+   * - O-3
+     - The summing node carries 63 fF of the pair's gate a side, against the 20 fF of parasitic
+       capacitance that the study's model allows. Low.
+     - None yet.
+     - The settling and loop benches include it; the sampled-data model does not.
+     - Open: the model takes the layout's summing-node capacitance once the OTA is drawn.

@@ -32,7 +32,7 @@ Dropped so far:
 - brucell:trim-search: brucell/trim.py, tested against the law and against the Verilog-A model in ngspice.
 - brucell:view:veriloga: veriloga/wien.va, compiled by OpenVAF and run in ngspice by tests/test_veriloga.py.
 
-The locked rows of the OTA (ota:spec:*) stand on the list, each by its exact name, until signoff/ota.toml holds them.
+The locked rows of the OTA (ota:spec:*) stand on the list, each by its exact name, for their layout items only: signoff/ota.toml holds each row's schematic item, which gates CI, and the layout items wait for the OTA's layout (brucell:cell:ota).
 
 ## Where things live
 
@@ -41,9 +41,9 @@ The repository's layout is in "brucell: architecture", section 5:
     brucell/      the library: tech, devices, patterns, prims, route, check, blocks/wien, sizing, trim, bench, views, cli
     schematics/   Jinja2 SPICE templates of every cell
     benches/      ngspice decks of the own rows (plain decks so far; Jinja2 templates and post scripts where a bench needs them)
-    signoff/      wien.toml, wien-full.toml, prims.toml, copies of the lock, pending
+    signoff/      wien.toml, wien-full.toml, prims.toml, ota.toml, copies of the lock, pending
     tests/        pytest; tests/cases (inputs the project writes), tests/fixtures (taken from elsewhere), tests/faults (patches)
-    doc/          study.md, prims.md, design_review.rst (the project's review table)
+    doc/          study.md, prims.md, ota.md, design_review.rst (the project's review table)
     veriloga/     wien.va, the block's behavioural model
     runs/         short reports of full runs, each naming its command, commit and date
     Makefile      make, make test, make clean
@@ -58,6 +58,11 @@ Beside those:
 build/ and .venv/ are made by `make` and never committed.
 
 A new sized cell is one name in CELLS and one line `bru.NAME := ...` in the Makefile.
+The OTA has its own rule: `bru ota` writes build/spice/ota.spice alone, with the sizes that `bru ota --help` lists.
+
+The hand figures of doc/ota.md come from the OTA's operating point, which no row reads:
+
+    make && signoff sim signoff/ota.toml ota_op --corner tt --schematic
 
 The figures of doc/prims.md on drains, couplings and stress come from the GDS and from Magic's extraction:
 
@@ -77,14 +82,17 @@ The fixtures keep the printed values, misprints included; brucell/sizing/paper.p
     .venv/bin/python -m brucell.sizing.study [SECTION ...]
 
 It prints every table of doc/study.md; a section name (paper, selector, gain, corners, ncap, offsets, trackers,
-startup, fit, mc, mc_ref, mc_raw, mc_vcm) prints one. The Monte Carlo sections with the trim search take a few minutes each.
+startup, startup_mc, fit, mc, mc_ref, mc_raw, mc_vcm) prints one. The Monte Carlo sections with the trim search take a few minutes each.
+The loop takes the OTA's simulated gain and offset sigma at each corner from the constants OTA_GAIN_DB and
+OTA_OFFSET_SIGMA of brucell/sizing/study.py, which name the runs they came from; after a change to the OTA, run
+those again and the sections that use them.
 
 ## Tests
 
     make test
 
-It builds, runs `.venv/bin/pytest -q`, then `signoff run signoff/prims.toml` and `signoff run signoff/wien.toml`.
-It stops when pytest fails. Both signoff runs go on even when the first fails, and make test then fails.
+It builds, runs `.venv/bin/pytest -q`, then `signoff run` on signoff/prims.toml, signoff/ota.toml and signoff/wien.toml.
+It stops when pytest fails. Every signoff run goes on even when an earlier one fails, and make test then fails.
 A run passes make test only when it exits 0 and its last line is SIGNOFF PASS or SIGNOFF OPEN; only SIGNOFF PASS is signed off.
 A signoff run empties build/signoff/NAME first, and signoff refuses a second run of the same configuration while one is going.
 CI is `.ci/run`; try it as CI does, with an empty HOME, in a copy of the tree without build/ and .venv/:

@@ -4,7 +4,7 @@ brucell is a Python library of SKY130 layout primitives on klayout.db, and the b
 Each primitive is a function that takes sizes in um and draws a cell: its GDS, a SPICE subcircuit of what it drew, and a net record.
 The first block is a trimmable switched-capacitor Wien-bridge oscillator.
 It follows the reference paper "The Frequency Range Improvement and Realization of SC Circuits for the Wien-Bridge Oscillator" (Shin, Lee and Kim, 1987).
-So far the library draws two cells, the pair and the mirror.
+So far the library draws two cells, the pair and the mirror, and builds the OTA's schematic from them (doc/ota.md).
 The oscillator is sized (doc/study.md) but has no schematic or layout yet.
 
 ## Two commands
@@ -13,7 +13,7 @@ Build every layout and netlist into build/ (the first run installs Python packag
 
     make
 
-Run the unit tests, then `signoff run signoff/prims.toml` and `signoff run signoff/wien.toml`:
+Run the unit tests, then `signoff run` on signoff/prims.toml, signoff/ota.toml and signoff/wien.toml:
 
     make test
 
@@ -50,12 +50,18 @@ From Python:
 
 `bru pair --help` and `bru mirror --help` list every option with its default, the ports and the files.
 
+The OTA of every integrator and gain stage, a folded cascode built from pairs and mirrors, as one SPICE subcircuit (it has no layout yet, so it writes only scratch/spice/ota.spice):
+
+    .venv/bin/bru ota -o scratch/gds
+
+`bru ota --help` lists each role (pair, load, top, pbias, nbias, casp, casn, vcp, vcn) with its sizes; `--set ROLE.KEY=VALUE` replaces one, as `--set pair.w=2`. From Python it is `brucell.ota({"pair": {"w": 2}}, out="scratch/gds")`.
+
 How the rows are read:
 - A pair's pattern is tiled over units of two fingers that share a drain, so ABBA over 4 fingers a device is AA BB BB AA and DA and DB get equal drains. A pattern of 2 x fingers letters is the whole row instead (ABBABAAB).
 - A mirror stands in common centroid with its fingers in couples on shared drains, so every device needs an even count of fingers.
 - A row whose matched devices would get unequal drain diffusions is refused.
 - The schematic gives every finger its drawn sa and sb, so the schematic benches see stress from the diffusion edge. Magic's extraction has no sa or sb, so the signed-off figures leave stress out (doc/prims.md).
-- The brief's pair as typed puts device A at both ends of the row: -1.55 mV of offset from stress at tt (doc/prims.md). The cell pair_ota (ABBABAAB, two dummies a side) is the balanced row that the OTA will use.
+- The brief's pair as typed puts device A at both ends of the row: -1.55 mV of offset from stress at tt (doc/prims.md). The cell pair_ota (ABBABAAB, two dummies a side) is the balanced row that the OTA uses.
 - A row is at most 1 mm long, dummies included.
 
 ## The oscillator's models

@@ -8,8 +8,11 @@ limiter and the slow amplitude loop. This note gives the circuit the model descr
 the numbers that the OTA and limiter issues take from it.
 
 Every table below was printed by `.venv/bin/python -m brucell.sizing.study SECTION` at commit 6d386b1 on
-2026-12-24, on the 8-core machine; the section is named under each heading. Each run starts from the loop's DC
-operating point with its offsets, and then from an orbit of 400 mVpp or from a kick on VOUT.
+2026-12-24, on the 8-core machine; the section is named under each heading. The sections mc, mc_ref, mc_raw,
+mc_vcm and startup_mc were run again at commit a61557f on 2026-12-24 (`taskset -c 2-7`, one process a section),
+when the loop took the simulated OTA (doc/ota.md); their tables and words below are from that run. Each run
+starts from the loop's DC operating point with its offsets, and then from an orbit of 400 mVpp or from a kick on
+VOUT.
 
 ## The loop
 
@@ -158,29 +161,44 @@ with the least margin at ss_hot.
 
 ## DR-1: 40 samples
 
-Sections mc and mc_ref: 40 samples with seed 7 at each CI corner, 66 dB OTAs, every OTA's offset drawn from the
-kit's Vth mismatch of the brief's pair as a pfet (2.07 mV sigma), every comparator's residual offset after
-cancelling at 1 mV sigma (seed 8). The kit gives two MIM mismatch constants: sky130.lib.spice, which signoff
-simulates, has sw_mm_cmim = 0.47 % um (0.046 % a unit), and the model file in libs.ref has 2.8 % um (0.28 % a
-unit), the one the design review used. The trim search is brucell.trim.search, each code measured on the settled
-model. vpp is the highest less the lowest held value over 24 periods; the fundamental is the sine fit's.
+Sections mc and mc_ref: 40 samples with seed 7 at each CI corner, with the OTA as simulated on its schematic
+(signoff/ota.toml at dfc215d): at each corner the least of its gains at VCM and VCM +- 0.35 V (81.57 dB at tt,
+79.70 dB at ss_hot, 80.12 dB at ff_cold) and its offset sigma from 100 samples (1.737, 1.75 and 1.76 mV, from
+`signoff run` at tt and `signoff sim signoff/ota.toml ota_dc --corner C --samples 100` at the others). Every
+OTA's offset, and every comparator's residual offset after cancelling at 1 mV sigma, is its own draw (seed 8):
+the high and the low peak tracker, the peak-to-peak comparator and both limiter comparators. Each draw runs
+twice, as drawn and turned over (every offset negated), so each comparator meets its offset in both polarities.
+The kit gives two MIM mismatch constants: sky130.lib.spice, which signoff simulates, has sw_mm_cmim = 0.47 % um
+(0.046 % a unit), and the model file in libs.ref has 2.8 % um (0.28 % a unit), the one the design review used.
+The trim search is brucell.trim.search, each code measured on the settled model. vpp is the highest less the
+lowest held value over 24 periods; the fundamental is the sine fit's.
 
-| mismatch | corner | vpp, mV | fundamental, mVpp | THD, dBc | f0 error, mid code | trimmed f0 error | amplitude code |
-|---|---|---|---|---|---|---|---|
-| kit library, 0.046 % a unit | tt | 403.9 to 416.0 | 395.5 to 403.1 | -48.8 to -46.8 | -0.110 to +0.093 % | -0.109 to +0.088 % | 68 to 76 |
-| kit library, 0.046 % a unit | ss_hot | 403.0 to 417.6 | 396.7 to 402.5 | -48.7 to -46.9 | -0.337 to -0.135 % | -0.338 to -0.138 % | 68 to 75 |
-| kit library, 0.046 % a unit | ff_cold | 405.7 to 417.1 | 396.8 to 402.1 | -48.6 to -46.7 | +0.122 to +0.323 % | +0.124 to +0.325 % | 67 to 76 |
-| libs.ref, 0.28 % a unit | tt | 404.4 to 415.5 | 396.7 to 403.1 | -48.8 to -46.9 | -0.492 to +0.695 % | -0.497 to +0.424 % | 58 to 85 |
-| libs.ref, 0.28 % a unit | ss_hot | 403.9 to 417.8 | 396.7 to 403.2 | -48.9 to -46.4 | -0.726 to +0.469 % | -0.491 to +0.499 % | 58 to 84 |
-| libs.ref, 0.28 % a unit | ff_cold | 404.3 to 417.1 | 396.2 to 402.4 | -48.6 to -46.8 | -0.268 to +0.932 % | -0.456 to +0.468 % | 58 to 85 |
+| mismatch | corner | offsets | vpp, mV | fundamental, mVpp | THD, dBc | f0 error, mid code | trimmed f0 error | amplitude code |
+|---|---|---|---|---|---|---|---|---|
+| kit library, 0.046 % a unit | tt | as drawn | 402.1 to 416.6 | 396.5 to 403.0 | -48.4 to -47.2 | -0.061 to +0.141 % | -0.062 to +0.139 % | 64 to 72 |
+| kit library, 0.046 % a unit | tt | turned over | 402.9 to 417.5 | 397.1 to 403.3 | -48.1 to -47.1 | -0.062 to +0.140 % | -0.061 to +0.144 % | 65 to 72 |
+| kit library, 0.046 % a unit | ss_hot | as drawn | 404.8 to 413.9 | 395.9 to 404.3 | -48.6 to -46.8 | -0.293 to -0.095 % | -0.295 to -0.092 % | 64 to 72 |
+| kit library, 0.046 % a unit | ss_hot | turned over | 404.4 to 415.5 | 396.5 to 403.3 | -48.5 to -46.5 | -0.292 to -0.087 % | -0.290 to -0.090 % | 64 to 73 |
+| kit library, 0.046 % a unit | ff_cold | as drawn | 403.9 to 415.0 | 397.1 to 403.8 | -48.4 to -47.2 | +0.171 to +0.373 % | +0.172 to +0.371 % | 65 to 72 |
+| kit library, 0.046 % a unit | ff_cold | turned over | 403.3 to 415.5 | 396.3 to 402.6 | -48.4 to -46.9 | +0.168 to +0.374 % | +0.172 to +0.371 % | 65 to 72 |
+| libs.ref, 0.28 % a unit | tt | as drawn | 403.3 to 414.3 | 396.2 to 402.5 | -48.3 to -46.9 | -0.447 to +0.745 % | -0.447 to +0.468 % | 55 to 81 |
+| libs.ref, 0.28 % a unit | tt | turned over | 404.1 to 417.2 | 397.5 to 403.1 | -48.0 to -46.8 | -0.446 to +0.746 % | -0.446 to +0.469 % | 55 to 81 |
+| libs.ref, 0.28 % a unit | ss_hot | as drawn | 404.8 to 417.0 | 396.2 to 403.3 | -48.8 to -46.8 | -0.675 to +0.509 % | -0.513 to +0.444 % | 55 to 81 |
+| libs.ref, 0.28 % a unit | ss_hot | turned over | 403.0 to 413.8 | 396.3 to 404.4 | -48.4 to -47.0 | -0.678 to +0.510 % | -0.508 to +0.443 % | 55 to 82 |
+| libs.ref, 0.28 % a unit | ff_cold | as drawn | 405.2 to 417.9 | 397.2 to 403.0 | -48.7 to -46.7 | -0.217 to +0.979 % | -0.454 to +0.486 % | 55 to 81 |
+| libs.ref, 0.28 % a unit | ff_cold | turned over | 405.5 to 414.7 | 395.9 to 403.6 | -48.6 to -46.8 | -0.213 to +0.980 % | -0.459 to +0.481 % | 55 to 82 |
 
-Both draws hold 120 of 120 samples within 340 to 460 mVpp at -45 dBc or better.
+Both draws hold 240 of 240 runs (40 samples, three corners, two polarities) within 340 to 460 mVpp at -45 dBc or
+better; the largest OTA output is 237 mV from VCM. Each section took 205 to 209 s of wall time, with five sections
+running at once on six cores. Against the
+first run at 6d386b1 (66 dB OTAs, 2.07 mV offsets, one polarity) the mid-code f0 error moved by up to +0.05 %,
+the gain error of the stages being smaller, and the amplitude codes moved down by 3 to 4.
 
 Two draws show what the fixes are for. Section mc_raw leaves the comparators' offsets as drawn (a pair of
-0.5 x 0.5 um nfets, 18.9 mV sigma with the kit's geometry factor) with the libs.ref mismatch: 15 of 40 samples
-hold, and the worst holds 917 mVpp. Section mc_vcm puts the limiter's thresholds about VCM instead of the wave's
+0.5 x 0.5 um nfets, 18.9 mV sigma with the kit's geometry factor) with the libs.ref mismatch at tt: 34 of 80 runs
+hold, and the worst holds 1035 mVpp. Section mc_vcm puts the limiter's thresholds about VCM instead of the wave's
 centre: the OTA offsets move VOUT's mean (16 mV for 4 mV on stage A, section offsets), one threshold is crossed far
-more than the other, and 13 of 40 samples fall between -45 and -42.7 dBc (27 of 40 hold), with vpp up to 455 mV.
+more than the other, and 25 of 80 runs fall between -45 and -42.7 dBc (55 of 80 hold), with vpp up to 440 mV.
 
 ## DR-9 and DR-11: offsets in the sensor
 
@@ -244,30 +262,44 @@ after which every window's reading stays within 340 to 460 mVpp.
 | 5 mV | +0.0% | ff_cold | 7.2 ms | 411 mV | 7.2 | 399 mV | 74 |
 | 5 mV | +1.4% | ff_cold | 4.8 ms | 410 mV | 4.8 | 399 mV | 57 |
 
-Section startup_mc runs the 40 samples of each DR-1 draw, with their offsets, from rest.
+Section startup_mc runs the 40 samples of each DR-1 draw, with their offsets in both polarities, from rest.
 
-| mismatch | corner | kick on VOUT | peak after RSTN, mVpp | settle_ms | final vpp, mV |
-|---|---|---|---|---|---|
-| lib | tt | 1 mV | 406 to 425 | 9.6 to 17.6 | 396 to 404 |
-| lib | tt | 5 mV | 405 to 445 | 7.2 to 8.0 | 397 to 405 |
-| lib | ss_hot | 1 mV | 405 to 422 | 10.4 to 11.2 | 397 to 404 |
-| lib | ss_hot | 5 mV | 404 to 442 | 7.2 to 8.0 | 396 to 405 |
-| lib | ff_cold | 1 mV | 406 to 425 | 9.6 to 11.2 | 397 to 406 |
-| lib | ff_cold | 5 mV | 405 to 455 | 7.2 to 8.0 | 397 to 404 |
-| ref | tt | 1 mV | 406 to 457 | 8.0 to 16.0 | 396 to 405 |
-| ref | tt | 5 mV | 405 to 469 | 5.6 to 12.0 | 396 to 404 |
-| ref | ss_hot | 1 mV | 405 to 452 | 8.0 to 16.8 | 397 to 405 |
-| ref | ss_hot | 5 mV | 405 to 467 | 5.6 to 12.0 | 397 to 406 |
-| ref | ff_cold | 1 mV | 406 to 456 | 8.0 to 16.0 | 397 to 404 |
-| ref | ff_cold | 5 mV | 406 to 468 | 5.6 to 12.0 | 397 to 405 |
+| mismatch | corner | offsets | kick on VOUT | peak after RSTN, mVpp | settle_ms | final vpp, mV |
+|---|---|---|---|---|---|---|
+| lib | tt | as drawn | 1 mV | 404 to 440 | 8.8 to 14.4 | 398 to 406 |
+| lib | tt | turned over | 1 mV | 406 to 451 | 8.8 to 13.6 | 397 to 404 |
+| lib | tt | as drawn | 5 mV | 405 to 447 | 6.4 to 10.4 | 396 to 405 |
+| lib | tt | turned over | 5 mV | 407 to 503 | 6.4 to 14.4 | 397 to 405 |
+| lib | ss_hot | as drawn | 1 mV | 405 to 449 | 8.8 to 13.6 | 398 to 404 |
+| lib | ss_hot | turned over | 1 mV | 406 to 446 | 8.8 to 14.4 | 396 to 406 |
+| lib | ss_hot | as drawn | 5 mV | 405 to 456 | 6.4 to 7.2 | 398 to 406 |
+| lib | ss_hot | turned over | 5 mV | 406 to 472 | 6.4 to 12.0 | 396 to 404 |
+| lib | ff_cold | as drawn | 1 mV | 406 to 438 | 8.8 to 14.4 | 396 to 404 |
+| lib | ff_cold | turned over | 1 mV | 404 to 450 | 8.8 to 13.6 | 394 to 406 |
+| lib | ff_cold | as drawn | 5 mV | 405 to 449 | 6.4 to 11.2 | 397 to 405 |
+| lib | ff_cold | turned over | 5 mV | 407 to 502 | 6.4 to 13.6 | 396 to 405 |
+| ref | tt | as drawn | 1 mV | 407 to 436 | 7.2 to 14.4 | 397 to 404 |
+| ref | tt | turned over | 1 mV | 407 to 454 | 7.2 to 16.0 | 397 to 404 |
+| ref | tt | as drawn | 5 mV | 408 to 497 | 5.6 to 12.8 | 397 to 404 |
+| ref | tt | turned over | 5 mV | 406 to 448 | 4.8 to 12.8 | 397 to 405 |
+| ref | ss_hot | as drawn | 1 mV | 406 to 444 | 7.2 to 14.4 | 395 to 404 |
+| ref | ss_hot | turned over | 1 mV | 405 to 441 | 7.2 to 14.4 | 397 to 405 |
+| ref | ss_hot | as drawn | 5 mV | 406 to 486 | 5.6 to 12.8 | 397 to 404 |
+| ref | ss_hot | turned over | 5 mV | 405 to 460 | 4.8 to 12.8 | 397 to 404 |
+| ref | ff_cold | as drawn | 1 mV | 406 to 436 | 7.2 to 15.2 | 397 to 405 |
+| ref | ff_cold | turned over | 1 mV | 405 to 433 | 7.2 to 16.0 | 397 to 406 |
+| ref | ff_cold | as drawn | 5 mV | 407 to 479 | 5.6 to 12.8 | 397 to 405 |
+| ref | ff_cold | turned over | 5 mV | 405 to 447 | 4.8 to 12.8 | 397 to 405 |
 
 Without the hold and the arrival cut, the count winds up while VOUT grows, VOUT clips at the model's VCM +- 0.6 V,
 and it stays outside 340 to 460 mVpp for 53 to 60 ms. With them, from 1 mV on the nominal capacitors, the peak
 after RSTN is at most 430 mVpp and the worst settle_ms is 20.0 ms, at the low tail. Over the 40 samples with their
-offsets, from 1 mV the peak stays within 457 mVpp and settle_ms within 17.6 ms. From 5 mV the libs.ref draw peaks
-at up to 469 mVpp, 9 mV over 460, before it settles within 12.0 ms. We keep that as a weakness of the arrival cut:
-it reads the two crossings at the wave's peaks, so its estimate of the excess is off by up to half a period of
-growth.
+offsets in both polarities, from 1 mV the peak stays within 454 mVpp and settle_ms within 16.0 ms. From 5 mV the
+peak reaches 503 mVpp (kit library, tt, turned over) and 497 mVpp (libs.ref, tt, as drawn), up to 43 mV over
+460, before every run settles within 14.4 ms; the first run at 6d386b1, one polarity and 2.07 mV offsets, peaked at
+469 mVpp. We keep that as a weakness of the arrival cut, now larger: it reads the two crossings at the wave's
+peaks, so its estimate of the excess is off by up to half a period of growth, and a few mV of offset on the
+trackers move those crossings.
 
 ## The sine fit against the loop
 
@@ -281,20 +313,21 @@ sqrt(10/9) at 2e-4.
 | quantity | value | from |
 |---|---|---|
 | OTAs | four: two integrators, stage A, stage B | the loop above |
-| OTA DC gain | at least 66 dB at every corner; 66 dB costs 0.3 % of the gain stage's gain | DR-4 |
-| OTA unity-gain frequency | at least 3 MHz with its load; stage A settles with a feedback factor of 0.25, and the second integrator, stage A and stage B settle in cascade in one phase | settling to 0.05 % in 5 us |
-| OTA output swing | VCM +- 0.35 V; the model's largest OTA output is 241 mV from VCM at 400 mVpp | DR-1 runs |
-| OTA offset | 2.07 mV sigma is carried without harm | DR-1 and DR-9 |
+| OTA DC gain | at least 66 dB at every corner; 66 dB costs 0.3 % of the gain stage's gain. The OTA as simulated gives 79.5 dB or more (doc/ota.md), which the DR-1 runs carry | DR-4 |
+| OTA unity-gain frequency | at least 3 MHz with stage A's load; stage A settles with a feedback factor of 0.25, and the second integrator, stage A and stage B settle in cascade in one phase | settling to 0.05 % in 5 us |
+| OTA output swing | VCM +- 0.35 V; the model's largest OTA output is 237 mV from VCM at 400 mVpp | DR-1 runs |
+| OTA offset | 2.07 mV sigma is the row's limit; the simulated OTA's 1.74 to 1.76 mV, in both polarities, is carried without harm | DR-1 and DR-9 |
+| OTA compensation | 1 U to VSS at the first integrator's and at stage B's outputs, for 60 degrees of loop phase margin at ff_cold (doc/ota.md) | signoff/ota.toml |
 | reference | Vref = VDD/9, 2 Vref = 400 mV | |
-| limiter | 1 % of the loop input above 0.95 Vref from the last window's centre | THD -46.4 to -48.9 dBc |
-| amplitude loop | 7 bits, 0.1 % of the loop input a step (mid 64, range -6.4 % to +6.3 %), one decision each 80 clocks | codes 58 to 85 used |
+| limiter | 1 % of the loop input above 0.95 Vref from the last window's centre | THD -46.5 to -48.8 dBc |
+| amplitude loop | 7 bits, 0.1 % of the loop input a step (mid 64, range -6.4 % to +6.3 %), one decision each 80 clocks | codes 55 to 82 used |
 | start | code 100; hold until 0.95 Vref; cut by round(13 520 / clocks from Vref/8 to 0.95 Vref), both about the first window's centre; the startup bench's short kick 5 mV on VOUT | DR-15 |
 | comparators | offset-cancelled, residual 1 mV sigma | DR-11 |
 | trim unit | 4.39 um square, 41.22 fF | DR-5 |
 
 A step of 0.1 % of a 1 U branch is 0.2 fF, below any MIM unit, so the bank must reach the loop input through an
 attenuating path (a bridge capacitor or a scaled branch); the limiter issue chooses it. The THD stretch of -50 dBc
-is not met in the model: the DR-1 runs give -46.4 to -48.9 dBc, set by the limiter's 1 % step. A smaller step
+is not met in the model: the DR-1 runs give -46.5 to -48.8 dBc, set by the limiter's 1 % step. A smaller step
 trades THD against the amplitude's ripple and was not run in the study.
 
 ## What the model leaves out
