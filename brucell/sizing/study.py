@@ -138,11 +138,11 @@ def offsets_for(samples, seed, cancelled=True, corner=None, sense=1):
 
     corner takes the simulated OTA's sigma at that corner; None, the brief's pair as a pfet.
     """
+    if sense not in (1, -1):
+        raise ValueError(f"sense is 1 or -1, not {sense!r}")
     ota = loop.pair_offset_sigma(*OTA_PAIR) if corner is None else OTA_OFFSET_SIGMA[corner]
     comparator = CANCELLED_SIGMA if cancelled else loop.pair_offset_sigma(*COMPARATOR_PAIR)
     drawn = loop.draw_offsets(samples, seed, ota, comparator, comparator, comparator)
-    if sense not in (1, -1):
-        raise ValueError(f"sense is 1 or -1, not {sense!r}")
     return loop.Offsets(tuple(sense * v for v in drawn.ota), *(sense * getattr(drawn, f)
                         for f in ("high", "low", "compare", "limit_high", "limit_low")))
 
@@ -172,7 +172,7 @@ def monte_carlo_corner(lines, model, cancelled, search, corner, centred, sense):
     misses = []
     caps = loop.capacitors(design, corner, SAMPLES, seed=SEED, model=model)
     offsets = offsets_for(SAMPLES, SEED + 1, cancelled, corner=corner, sense=sense)
-    corner = f"{corner} ({'as drawn' if sense > 0 else 'turned over'})"
+    label = f"{corner} ({'as drawn' if sense > 0 else 'turned over'})"
     rows = settled(design, caps, offsets=offsets)
     trims = [trimmed(design, caps, offsets, k) for k in range(SAMPLES)] if search else []
     vpp = [r["vpp_mv"] for r in rows]
@@ -180,16 +180,16 @@ def monte_carlo_corner(lines, model, cancelled, search, corner, centred, sense):
     thd = [r["thd_dbc"] for r in rows]
     f0 = [r["f0_err_pct"] for r in rows]
     codes = [r["code_low"] for r in rows] + [r["code_high"] for r in rows]
-    lines.append(f"{corner}: vpp {min(vpp):.1f} to {max(vpp):.1f} mV (fundamental {min(fund):.1f} to {max(fund):.1f}), "
+    lines.append(f"{label}: vpp {min(vpp):.1f} to {max(vpp):.1f} mV (fundamental {min(fund):.1f} to {max(fund):.1f}), "
                  f"THD {min(thd):.1f} to {max(thd):.1f} dBc, f0 error at mid code {min(f0):+.3f} to {max(f0):+.3f}%, "
                  f"amplitude code {min(codes)} to {max(codes)}, largest OTA output {max(r['swing_mv'] for r in rows):.0f} mV")
     if trims:
         errors = [t.trim_err_pct for t in trims]
-        lines.append(f"{corner}: trimmed f0 error {min(errors):+.3f} to {max(errors):+.3f}%, codes "
+        lines.append(f"{label}: trimmed f0 error {min(errors):+.3f} to {max(errors):+.3f}%, codes "
                      f"{min(t.code for t in trims)} to {max(t.code for t in trims)}")
     for k, r in enumerate(rows):
         if not (340 <= r["vpp_mv"] <= 460 and r["thd_dbc"] <= -45 and 340 <= r["fundamental_mvpp"] <= 460):
-            misses.append(f"{corner} sample {k}: vpp {r['vpp_mv']:.1f} mV, fundamental {r['fundamental_mvpp']:.1f} mVpp, "
+            misses.append(f"{label} sample {k}: vpp {r['vpp_mv']:.1f} mV, fundamental {r['fundamental_mvpp']:.1f} mVpp, "
                           f"THD {r['thd_dbc']:.1f} dBc")
     lines.append("")
     return misses
