@@ -1,6 +1,7 @@
 ota_dc: offset and supply current of one OTA in unity feedback at VCM
 * vos_mv: V(OUT) - VCM with OUT tied to INN and INP at VCM, the input offset at the output's
-* VCM (84 dB of gain leaves under 0.1 uV of it to the gain): positive when OUT sits high.
+* VCM; the gain (over 80 dB) turns the few mV that OUT stands off VCM into under 1 uV of input.
+* Positive when OUT sits high.
 * idd_ua: the current from VDD into the OTA. IBIAS's unit is drawn from VDD through the OTA's
 * own diode and sunk by the block's bias mirror, so it is in idd_ua; the 1 uA into the block's
 * master diode comes from the platform's reference, not from VDD.
