@@ -1,4 +1,4 @@
-from . import devices, inputs, netlist, prims, tech
+from . import cells, devices, inputs, netlist, prims, tech
 from .errors import BadArgument
 
 # Subcells drawn by the primitives, each with the primitive's own keywords
@@ -33,24 +33,24 @@ def ota(sizes=None, out=None, name="ota"):
     file is written; the OTA has no layout yet.
     """
     name = inputs.name("name", name)
+    spice = cells.outputs(out, name).spice
     chosen = _sizes(sizes)
-    subcells, cells = [], {}
+    subcells, roles = [], {}
     for role, (primitive, channel, _) in PRIMITIVES.items():
         keys = chosen[role]
         _channel(role, keys["dev"], channel)
         if role in RATIO_PARTS:
             _ratio_parts(role, keys["ratio"])
-        parts = prims.pair_parts if primitive == "pair" else prims.mirror_parts
+        draw = prims.pair if primitive == "pair" else prims.mirror
         cell = f"{name}_{role}"
         try:
-            _, _, text, _, _, _ = parts(name=cell, out=out, **keys)
+            drawn = draw(name=cell, **keys)
         except BadArgument as problem:
             raise BadArgument("sizes", f"{role}.{problem.argument}: {problem.problem}") from None
-        subcells.append(text.rstrip("\n"))
-        cells[role] = cell
+        subcells.append(drawn.spice.rstrip("\n"))
+        roles[role] = cell
     lone = {role: _lone(role, chosen[role], channel) for role, (channel, _) in LONE.items()}
-    _, spice, _ = prims._outputs(out, name)
-    text = netlist.render("ota", name=name, subcells=subcells, cells=cells, lone=lone,
+    text = netlist.render("ota", name=name, subcells=subcells, cells=roles, lone=lone,
                           pbias=chosen["pbias"], nbias=chosen["nbias"])
     inputs.write_all([(spice, text)])
     return spice

@@ -1,13 +1,13 @@
 import argparse
 import sys
 
-from . import amplifiers, prims
+from . import amplifiers, cells, prims
 from .errors import BadArgument
 
 ROW = "the row, dummies included, at most 1 mm long"
 
 FILES = f"""\
-files written (OUT is the -o folder, {prims.DEFAULT_OUT} by default, and CELL is --name):
+files written (OUT is the -o folder, {cells.DEFAULT_OUT} by default, and CELL is --name):
   OUT/CELL.gds              layout
   OUT/CELL.nets.json        net record: each segment, diffusion, pin and dummy with its net
   OUT/../spice/CELL.spice   subcircuit"""
@@ -67,7 +67,7 @@ def parser():
                            "(2 x fingers letters, e.g. ABBABAAB)")
     pair.add_argument("--dummies", default="1", help=f"dummy fingers at each end; {ROW}")
     pair.add_argument("--name", default="pair", help="cell and file name: a letter, then letters, digits and underscores")
-    pair.add_argument("-o", dest="out", default=prims.DEFAULT_OUT,
+    pair.add_argument("-o", dest="out", default=cells.DEFAULT_OUT,
                       help="output folder of GDS and net record; SPICE goes to its sibling spice/")
 
     mirror = commands.add_parser("mirror", help="a ratioed current mirror in one row, common centroid",
@@ -80,7 +80,7 @@ def parser():
     mirror.add_argument("--fingers", default="2", help=f"fingers of each unit, so that every device has an even count; {ROW}")
     mirror.add_argument("--dummies", default=str(prims.MIRROR_DUMMIES), help=f"dummy fingers at each end; {ROW}")
     mirror.add_argument("--name", default="mirror", help="cell and file name: a letter, then letters, digits and underscores")
-    mirror.add_argument("-o", dest="out", default=prims.DEFAULT_OUT,
+    mirror.add_argument("-o", dest="out", default=cells.DEFAULT_OUT,
                         help="output folder of GDS and net record; SPICE goes to its sibling spice/")
 
     amplifier = commands.add_parser("ota", help="the folded-cascode OTA: SPICE of the pair, load, bias mirrors and cascodes",
@@ -88,7 +88,7 @@ def parser():
     amplifier.add_argument("--set", dest="sizes", action="append", default=[], metavar="ROLE.KEY=VALUE",
                            help="replace one size or keyword of a role, as pair.w=4 or nbias.ratio=1:8:1")
     amplifier.add_argument("--name", default="ota", help="cell and file name: a letter, then letters, digits and underscores")
-    amplifier.add_argument("-o", dest="out", default=prims.DEFAULT_OUT,
+    amplifier.add_argument("-o", dest="out", default=cells.DEFAULT_OUT,
                            help="output folder of the layout to come; SPICE goes to its sibling spice/")
     return top
 
@@ -115,11 +115,13 @@ def main(argv=None):
             spice = amplifiers.ota(sizes(arguments.pop("sizes")), **arguments)
             print(f"bru ota: wrote {spice}")
             return 0
-        cell = getattr(prims, command)(**arguments)
+        out = arguments.pop("out")
+        cells.outputs(out, arguments["name"])
+        files = getattr(prims, command)(**arguments).write(out)
     except BadArgument as problem:
         sys.stderr.write(f"bru {command}: error: {problem}\n")
         return 2
-    print(f"bru {command}: wrote {cell.gds}, {cell.spice} and {cell.nets}")
+    print(f"bru {command}: wrote {files.gds}, {files.spice} and {files.nets}")
     return 0
 
 

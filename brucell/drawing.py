@@ -12,19 +12,19 @@ def um(value):
 class Drawing:
     """A cell being drawn: klayout.db shapes in database units, each conductor recorded with its net."""
 
-    def __init__(self, name):
+    def __init__(self, name, notes=("regions", "fingers", "dummies", "pins")):
         self.layout = db.Layout()
         self.layout.dbu = tech.DBU
         self.cell = self.layout.create_cell(name)
         self.name = name
         self.record = []
-        self.notes = {"regions": [], "fingers": [], "dummies": [], "pins": []}
+        self.notes = {kind: [] for kind in notes}
 
     def index(self, name):
         number, datatype = tech.layer(name)
         return self.layout.layer(number, datatype)
 
-    def rect(self, layer, x1, y1, x2, y2, net=None, track=None):
+    def rect(self, layer, x1, y1, x2, y2, net=None, track=None, shield=False):
         """A rectangle; every coordinate must lie on the manufacturing grid."""
         x1, x2 = sorted((x1, x2))
         y1, y2 = sorted((y1, y2))
@@ -35,11 +35,28 @@ class Drawing:
             raise AssertionError(f"{self.name}: empty {layer} rectangle {x1},{y1} {x2},{y2}")
         self.cell.shapes(self.index(layer)).insert(db.Box(x1, y1, x2, y2))
         if net is not None:
-            self.record.append({"net": net, "layer": layer, "track": track, "shield": False,
+            self.record.append({"net": net, "layer": layer, "track": track, "shield": shield,
                                 "points": [[um(x1), um(y1)], [um(x2), um(y1)], [um(x2), um(y2)], [um(x1), um(y2)]]})
 
     def note(self, kind, entry):
-        self.notes[kind].append(entry)
+        self.notes.setdefault(kind, []).append(entry)
+
+    def place(self, child, x=0, y=0, turned=False):
+        """An instance of the Cell child with its origin at (x, y), turned by 180 degrees if asked.
+
+        The child's tree is copied into this layout once, under its own name, and every
+        further placement refers to that copy.
+        """
+        target = self.layout.cell(child.name)
+        if target is None:
+            target = self.layout.create_cell(child.name)
+            target.copy_tree(child.top)
+        for value in (x, y):
+            if value % tech.GRID:
+                raise AssertionError(f"{self.name}: {child.name} placed at {value} nm, off the {tech.GRID} nm grid")
+        rotation = db.Trans.R180 if turned else db.Trans.R0
+        self.cell.insert(db.CellInstArray(target.cell_index(), db.Trans(rotation, False, x, y)))
+        return target
 
     def label(self, metal, text, x, y, box):
         """A port: its name on the metal's label layer and the metal's pin shape, in the top cell."""
@@ -53,8 +70,19 @@ class Drawing:
         options.gds2_write_timestamps = False
         return self.layout.write_bytes(options)
 
-    def nets(self):
+    def nets(self, **more):
         record = {"cell": self.name, "unit": "um",
                   "segments": sorted(self.record, key=lambda r: (r["net"], r["layer"], r["points"]))}
         record.update(self.notes)
+        record.update(more)
         return json.dumps(record, indent=1) + "\n"
+
+    @classmethod
+    def loaded(cls, layout, cell, record):
+        """A finished drawing read back from its files: the layout, its top cell and the net record."""
+        drawing = cls.__new__(cls)
+        drawing.layout, drawing.cell, drawing.name = layout, cell, cell.name
+        drawing.record = list(record.get("segments", []))
+        drawing.notes = {key: value for key, value in record.items()
+                         if key not in ("cell", "unit", "segments", "ports", "substrate", "well")}
+        return drawing

@@ -1,44 +1,26 @@
-import os
-from pathlib import Path
-
 from . import devices, inputs, netlist, patterns, tech
+from .cells import Cell
 from .drawing import Drawing
 from .errors import BadArgument
 
-DEFAULT_OUT = "build/gds"
 ROW_MAX_UM = 1000           # dummies included
 COUNT_MAX = 2000            # a first bound on fingers and dummies, before the row's length is known
 MIRROR_DUMMIES = 5
 
 
-class Cell:
-    """What a primitive returns: its name, the files it wrote and the row it drew."""
-
-    def __init__(self, name, gds, spice, nets, row, items):
-        self.name, self.gds, self.spice, self.nets, self.row, self.items = name, gds, spice, nets, row, items
-
-    def __repr__(self):
-        return f"Cell({self.name!r}, gds={str(self.gds)!r})"
-
-
-def pair(dev="nfet_01v8", w=4, l=1, fingers=4, pattern="ABBA", dummies=1, out=None, name="pair"):
+def pair(dev="nfet_01v8", w=4, l=1, fingers=4, pattern="ABBA", dummies=1, name="pair"):
     """A differential pair: devices A (DA, GA) and B (DB, GB) on a common source S, body B.
 
     w and l in um are each finger's; fingers is each device's count. The pattern is tiled
     over units of two fingers that share a drain, or gives the whole row (2 x fingers
-    letters). Dummy fingers at each end have gate and outer diffusion on B.
+    letters). Dummy fingers at each end have gate and outer diffusion on B. The cell is
+    returned in memory; Cell.write puts it on disk.
     """
-    return _write(*pair_parts(dev, w, l, fingers, pattern, dummies, name, out=out))
-
-
-def pair_parts(dev="nfet_01v8", w=4, l=1, fingers=4, pattern="ABBA", dummies=1, name="pair", out=None):
-    """pair's layout, SPICE text, row and plan, held in memory; out is only checked."""
     kind, w, l = _device(dev, w, l)
     fingers = inputs.count("fingers", fingers, 1, COUNT_MAX)
     dummies = inputs.count("dummies", dummies, 0, COUNT_MAX)
     pattern = inputs.text("pattern", pattern)
     name = inputs.name("name", name)
-    paths = _outputs(out, name)
     _row_length("fingers", 2 * fingers + 2 * dummies, l)
 
     letters = patterns.pair_letters(pattern, fingers)
@@ -53,30 +35,24 @@ def pair_parts(dev="nfet_01v8", w=4, l=1, fingers=4, pattern="ABBA", dummies=1, 
     _ports(d, row, ["S", "DA", "DB"], ["GA", "GB"])
     text = netlist.render("pair", name=name, model=kind["model"], w=f"{w:g}", l=f"{l:g}", fingers=fingers,
                           row=_row_text(row), dev=kind["name"], instances=_instances(row, terminals, "B"))
-    return name, d, text, paths, row, items
+    return Cell(d, text, ["DA", "DB", "GA", "GB", "S", "B"], row=row, items=items, **_body(kind, "B"))
 
 
 def mirror(dev="pfet_01v8", ratio="1:2:2", pattern="common-centroid", w=2, l=2, fingers=2, dummies=MIRROR_DUMMIES,
-           out=None, name="mirror"):
+           name="mirror"):
     """A current mirror: IN (diode: drain and every gate), OUT1, OUT2, ... on a common source S, body B.
 
     ratio counts units of each device, the first the input; each unit is fingers fingers
     of w by l um. The fingers stand in one row in common centroid, in couples that share
-    a drain; dummies at each end have gate and both diffusions on S.
+    a drain; dummies at each end have gate and both diffusions on S. The cell is returned
+    in memory; Cell.write puts it on disk.
     """
-    return _write(*mirror_parts(dev, ratio, pattern, w, l, fingers, dummies, name, out=out))
-
-
-def mirror_parts(dev="pfet_01v8", ratio="1:2:2", pattern="common-centroid", w=2, l=2, fingers=2,
-                 dummies=MIRROR_DUMMIES, name="mirror", out=None):
-    """mirror's layout, SPICE text, row and plan, held in memory; out is only checked."""
     kind, w, l = _device(dev, w, l)
     units = inputs.ratio("ratio", ratio)
     inputs.text("pattern", pattern, choices=("common-centroid", "cc"))
     fingers = inputs.count("fingers", fingers, 1, COUNT_MAX)
     dummies = inputs.count("dummies", dummies, 0, COUNT_MAX)
     name = inputs.name("name", name)
-    paths = _outputs(out, name)
     _row_length("fingers", sum(units) * fingers + 2 * dummies, l)
 
     letters = patterns.centroid_fingers(units, fingers)
@@ -94,7 +70,12 @@ def mirror_parts(dev="pfet_01v8", ratio="1:2:2", pattern="common-centroid", w=2,
     text = netlist.render("mirror", name=name, model=kind["model"], w=f"{w:g}", l=f"{l:g}", fingers=fingers,
                           units=units, outputs=outputs, row=_row_text(row), dev=kind["name"], ratio=":".join(map(str, units)),
                           instances=_instances(row, terminals, "S"))
-    return name, d, text, paths, row, items
+    return Cell(d, text, ["IN", *outputs, "S", "B"], row=row, items=items, **_body(kind, "B"))
+
+
+def _body(kind, net):
+    """The body net is the substrate under an nfet row and the n-well of a pfet row."""
+    return {"well": net} if kind["nwell"] else {"substrate": net}
 
 
 def _device(dev, w, l):
@@ -113,22 +94,6 @@ def _row_length(keyword, count, l, items=None):
         length = devices.length(items, l) * tech.DBU
     if length > ROW_MAX_UM:
         raise BadArgument(keyword, f"the row, dummies included, would be {length:.0f} um long; at most {ROW_MAX_UM} um")
-
-
-def _outputs(out, name):
-    if out is None:
-        out = DEFAULT_OUT
-    if not isinstance(out, (str, os.PathLike)) or not str(out):
-        raise BadArgument("out", f"{out!r} is not a folder name")
-    gds_dir = Path(out)
-    spice_dir = Path(os.path.normpath(os.path.join(out, "..", "spice")))
-    return gds_dir / f"{name}.gds", spice_dir / f"{name}.spice", gds_dir / f"{name}.nets.json"
-
-
-def _write(name, d, spice_text, paths, row, items):
-    gds, spice, nets = paths
-    inputs.write_all([(gds, d.gds()), (nets, d.nets()), (spice, spice_text)])
-    return Cell(name, gds, spice, nets, row, items)
 
 
 def _row_text(row):

@@ -85,8 +85,8 @@ def test_an_output_folder_that_cannot_be_written_is_named(tmp_path, capsys):
 
 
 def test_the_kit_minimum_itself_is_accepted(tmp_path):
-    cell = brucell.pair(w=0.42, l=0.15, fingers=1, pattern="AB", out=tmp_path / "gds")
-    assert cell.gds.is_file()
+    files = brucell.pair(w=0.42, l=0.15, fingers=1, pattern="AB").write(tmp_path / "gds")
+    assert files.gds.is_file()
 
 
 def test_an_unknown_option_exits_2(capsys):
@@ -96,8 +96,8 @@ def test_an_unknown_option_exits_2(capsys):
 
 
 def test_a_row_just_inside_1_mm_is_drawn(tmp_path):
-    cell = brucell.pair(l=19.71, fingers=24, dummies=1, out=tmp_path / "gds")    # 50 x 19.99 + 0.28 um: 999.78 um
-    assert cell.gds.is_file()
+    files = brucell.pair(l=19.71, fingers=24, dummies=1).write(tmp_path / "gds")    # 50 x 19.99 + 0.28 um: 999.78 um
+    assert files.gds.is_file()
 
 
 def test_a_folder_in_place_of_the_spice_file_leaves_nothing_written(tmp_path, capsys):
@@ -111,26 +111,33 @@ def test_a_folder_in_place_of_the_spice_file_leaves_nothing_written(tmp_path, ca
 
 def test_a_failed_run_leaves_the_files_of_the_last_good_run_as_they_were(tmp_path):
     out = tmp_path / "gds"
-    brucell.pair(out=out)
+    brucell.pair().write(out)
     before = {path: path.read_bytes() for path in tmp_path.rglob("*") if path.is_file()}
     with pytest.raises(brucell.BadArgument):
-        brucell.pair(w=0.415, out=out)
+        brucell.pair(w=0.415).write(out)
     assert {path: path.read_bytes() for path in tmp_path.rglob("*") if path.is_file()} == before
 
 
 @pytest.mark.parametrize("keyword, value", [("fingers", True), ("dummies", False), ("w", True), ("l", False),
                                             ("name", None), ("name", 7), ("pattern", None), ("dev", 1)])
-def test_the_call_refuses_a_wrong_type_and_names_keyword_and_option(tmp_path, keyword, value):
+def test_the_call_refuses_a_wrong_type_and_names_keyword_and_option(keyword, value):
     with pytest.raises(brucell.BadArgument) as problem:
-        brucell.pair(**{keyword: value}, out=tmp_path / "gds")
+        brucell.pair(**{keyword: value})
     assert problem.value.argument == keyword
     assert f"--{keyword} (keyword {keyword})" in str(problem.value)
-    assert files(tmp_path) == []
 
 
-def test_the_mirror_call_refuses_a_ratio_that_is_not_a_string(tmp_path):
+def test_a_primitive_call_writes_nothing_until_asked(tmp_path, monkeypatch):
+    monkeypatch.chdir(tmp_path)
+    cell = brucell.mirror()
+    assert files(tmp_path) == [] and cell.files is None
+    assert cell.write().gds == tmp_path.joinpath("build/gds/mirror.gds").relative_to(tmp_path)
+    assert len(files(tmp_path)) == 3
+
+
+def test_the_mirror_call_refuses_a_ratio_that_is_not_a_string():
     with pytest.raises(brucell.BadArgument, match=r"--ratio \(keyword ratio\)"):
-        brucell.mirror(ratio=[1, 2, 2], out=tmp_path / "gds")
+        brucell.mirror(ratio=[1, 2, 2])
 
 
 @pytest.mark.parametrize("command", ["pair", "mirror"])

@@ -165,8 +165,8 @@ def test_the_net_record_holds_every_region_pin_and_dummy(drawn):
 
 
 def test_the_same_input_gives_a_byte_identical_gds(tmp_path):
-    first = brucell.pair(out=tmp_path / "one" / "gds").gds.read_bytes()
-    second = brucell.pair(out=tmp_path / "two" / "gds").gds.read_bytes()
+    first = brucell.pair().write(tmp_path / "one" / "gds").gds.read_bytes()
+    second = brucell.pair().write(tmp_path / "two" / "gds").gds.read_bytes()
     assert first == second
 
 

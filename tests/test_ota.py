@@ -78,8 +78,8 @@ def test_subcells_are_the_primitives_own(tmp_path):
     text = brucell.ota(out=tmp_path / "gds").read_text()
     for role, cell in SUBCELLS.items():
         primitive = brucell.pair if amplifiers.PRIMITIVES[role][0] == "pair" else brucell.mirror
-        drawn = primitive(out=tmp_path / "prims" / "gds", name=cell, **amplifiers.ROLES[role])
-        assert drawn.spice.read_text().rstrip("\n") in text, role
+        drawn = primitive(name=cell, **amplifiers.ROLES[role])
+        assert drawn.spice.rstrip("\n") in text, role
 
 
 def test_same_input_same_bytes(tmp_path):

@@ -22,7 +22,7 @@ def figures(text):
 
 def test_the_brief_pair_reads_as_the_hand_gives(tool, tmp_path, capsys):
     # the schematic, with its diffusion shares and one coupling added, stands in for Magic's netlist
-    cell = brucell.pair(out=tmp_path / "build" / "gds")
+    cell = brucell.pair().write(tmp_path / "build" / "gds")
     (tmp_path / "build" / "extracted").mkdir()
     text = cell.spice.read_text().replace(".ends pair", "C1 DA GA 0.5f\nC2 DB GB 0.25f\n.ends pair")
     (tmp_path / "build" / "extracted" / "pair.spice").write_text(text)
@@ -36,6 +36,6 @@ def test_the_brief_pair_reads_as_the_hand_gives(tool, tmp_path, capsys):
 
 
 def test_a_missing_extraction_fails_clearly(tool, tmp_path):
-    brucell.pair(out=tmp_path / "build" / "gds")
+    brucell.pair().write(tmp_path / "build" / "gds")
     with pytest.raises(Exception, match="pair.spice"):
         tool.main([str(tmp_path), "--pairs", "pair", "--mirrors", ""])
