@@ -25,6 +25,21 @@ bru.mirror_nmos := mirror --dev nfet_01v8 --ratio 1:4 --w 1 --l 1 --fingers 2 --
 bru.mirror_min := mirror --dev nfet_01v8 --ratio 1:1 --w 0.42 --l 0.15 --fingers 4 --name mirror_min
 bru.mirror_four := mirror --dev pfet_01v8 --ratio 2:1:3:1 --w 1 --l 0.5 --fingers 4 --dummies 0 --name mirror_four
 
+# Guard rings around the cells above. Each ring cell's wait for its cell's files stands below the
+# pattern rule, so that all stays the first goal.
+CELLS += pair_ptap pair_ntap mirror_ptap mirror_ntap
+bru.pair_ptap := guard --around pair --kind ptap
+bru.pair_ntap := guard --around pair --kind ntap
+bru.mirror_ptap := guard --around mirror --kind ptap
+bru.mirror_ntap := guard --around mirror --kind ntap
+
+# Capacitor arrays: the specification's example, a small one with no ring, and the trim bank of
+# units sized by capacitance to a fifth of the main unit.
+CELLS += caparray caparray_small caparray_trim
+bru.caparray := caparray --unit cap_mim_m3_1 --groups int=10,sw=1,trim=1,2,4,8 --pattern cc --dummies ring
+bru.caparray_small := caparray --groups a=2,b=1 --size 5 --dummies none --name caparray_small
+bru.caparray_trim := caparray --groups fix=2,trim=1,2,4,8 --size 41.2fF --name caparray_trim
+
 CONFIGS := signoff/prims.toml signoff/ota.toml signoff/wien.toml
 
 GDS := $(CELLS:%=build/gds/%.gds)
@@ -44,6 +59,12 @@ $(BRU): pyproject.toml
 build/gds/%.gds build/gds/%.nets.json build/spice/%.spice: $(SOURCES) Makefile $(BRU)
 	$(if $(bru.$*),,$(error no bru arguments for cell $*: add bru.$* to the Makefile))
 	$(BRU) $(bru.$*)
+
+# A ring cell reads the cell inside from build/gds.
+build/gds/pair_ptap.gds build/gds/pair_ptap.nets.json build/spice/pair_ptap.spice: build/gds/pair.gds build/gds/pair.nets.json build/spice/pair.spice
+build/gds/pair_ntap.gds build/gds/pair_ntap.nets.json build/spice/pair_ntap.spice: build/gds/pair.gds build/gds/pair.nets.json build/spice/pair.spice
+build/gds/mirror_ptap.gds build/gds/mirror_ptap.nets.json build/spice/mirror_ptap.spice: build/gds/mirror.gds build/gds/mirror.nets.json build/spice/mirror.spice
+build/gds/mirror_ntap.gds build/gds/mirror_ntap.nets.json build/spice/mirror_ntap.spice: build/gds/mirror.gds build/gds/mirror.nets.json build/spice/mirror.spice
 
 # The OTA: SPICE only until its layout exists; its sizes are bru ota's defaults (bru ota --help)
 build/spice/ota.spice: $(SOURCES) Makefile $(BRU)

@@ -1,6 +1,8 @@
 from .errors import BadArgument
 from .amplifiers import ota
+from .capacitors import caparray
 from .cells import Cell
+from .guard import guard
 from .prims import mirror, pair
 
-__all__ = ["BadArgument", "Cell", "mirror", "ota", "pair"]
+__all__ = ["BadArgument", "Cell", "caparray", "guard", "mirror", "ota", "pair"]

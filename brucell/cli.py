@@ -1,8 +1,9 @@
 import argparse
 import sys
 
-from . import amplifiers, cells, prims
+from . import amplifiers, capacitors, cells, prims
 from .errors import BadArgument
+from .guard import guard
 
 ROW = "the row, dummies included, at most 1 mm long"
 
@@ -36,6 +37,33 @@ ports:
   OUT1 OUT2 ...     outputs, one for each part of the ratio after the first
   S                 common source
   B                 body
+"""
+
+
+GUARD_PORTS = """\
+ports: those of the cell inside, and the ring's net where it is new:
+  ptap   the substrate net that the cell taps (B of an nfet pair or mirror), else VSS, a new port
+  ntap   the cell's n-well net (B of a pfet pair or mirror), its well filling the ring, else VDD, a new
+         port, on a well ring of its own
+  The ring's net is labelled on its met1, and every port of the cell again in the top cell.
+"""
+
+GUARD_FILES = f"""\
+files read (OUT is the -o folder, {cells.DEFAULT_OUT} by default, and CELL is --around):
+  OUT/CELL.gds  OUT/CELL.nets.json  OUT/../spice/CELL.spice
+files written (NAME is --name):
+  OUT/NAME.gds              layout: the ring, and CELL placed once
+  OUT/NAME.nets.json        net record: the ring's segments and boxes, the pins and the instance
+  OUT/../spice/NAME.spice   the subcircuit of CELL, then NAME's, which instances it"""
+
+
+CAPARRAY_PORTS = """\
+ports:
+  NAME_top NAME_bot   top plate (capm, met4) and bottom plate (met3) of each group NAME
+  VSS                 both plates of every dummy, and the grounded sheet, lines and tracks
+placement: every pair of slots mirrored through the centre holds one group, so each group of even
+  count is centred exactly; the first group of odd count takes the centre, and any other odd group
+  puts one unit in the free slot nearest it (its offset is printed)
 """
 
 
@@ -83,6 +111,33 @@ def parser():
     mirror.add_argument("-o", dest="out", default=cells.DEFAULT_OUT,
                         help="output folder of GDS and net record; SPICE goes to its sibling spice/")
 
+    ring = commands.add_parser("guard", help="a closed ptap or ntap guard ring around a cell that bru built",
+                               formatter_class=Help, epilog=GUARD_PORTS + "\n" + GUARD_FILES)
+    ring.add_argument("--around", required=True, default=argparse.SUPPRESS, metavar="CELL",
+                      help="the cell inside, which bru built into the -o folder")
+    ring.add_argument("--kind", default="ptap", help="ptap (tap in psdm) or ntap (tap in nsdm over an n-well)")
+    ring.add_argument("--name", default=argparse.SUPPRESS,
+                      help="cell and file name (default: CELL_KIND, as pair_ptap): a letter, then letters, digits "
+                           "and underscores")
+    ring.add_argument("-o", dest="out", default=cells.DEFAULT_OUT,
+                      help="folder of the cell inside and of the ring cell's GDS and net record; SPICE goes to its "
+                           "sibling spice/")
+
+    array = commands.add_parser("caparray", help="MIM units in two-dimensional common centroid with a dummy ring",
+                                formatter_class=Help, epilog=CAPARRAY_PORTS + "\n" + FILES)
+    array.add_argument("--unit", default="cap_mim_m3_1", help="capacitor unit: cap_mim_m3_1")
+    array.add_argument("--groups", default="int=10,sw=1,trim=1,2,4,8",
+                       help="NAME=COUNT joined by commas; a list of counts is a bank (trim=1,2,4,8 gives trim0 to "
+                            f"trim3); at most {capacitors.UNITS_MOST} units")
+    array.add_argument("--pattern", default="cc", help="cc: two-dimensional common centroid")
+    array.add_argument("--dummies", default="ring", help="ring (a full ring of dummy units) or none")
+    array.add_argument("--size", default=f"{capacitors.SIDE:g}",
+                       help=f"side of the square unit in um, from {capacitors.SIDE_LEAST:g} to {capacitors.SIDE_MOST:g}, "
+                            "or a capacitance such as 41.3fF that the kit's model turns into the nearest side")
+    array.add_argument("--name", default="caparray", help="cell and file name: a letter, then letters, digits and underscores")
+    array.add_argument("-o", dest="out", default=cells.DEFAULT_OUT,
+                       help="output folder of GDS and net record; SPICE goes to its sibling spice/")
+
     amplifier = commands.add_parser("ota", help="the folded-cascode OTA: SPICE of the pair, load, bias mirrors and cascodes",
                                     formatter_class=Help, epilog=OTA_ROLES)
     amplifier.add_argument("--set", dest="sizes", action="append", default=[], metavar="ROLE.KEY=VALUE",
@@ -116,9 +171,19 @@ def main(argv=None):
             print(f"bru ota: wrote {spice}")
             return 0
         out = arguments.pop("out")
-        cells.outputs(out, arguments["name"])
-        files = getattr(prims, command)(**arguments).write(out)
+        if command == "caparray":
+            cells.outputs(out, arguments["name"])
+            drawn = capacitors.caparray(**arguments)
+            files = drawn.write(out)
+            print("\n".join(f"bru caparray: {line}" for line in drawn.report))
+        elif command == "guard":
+            files = guard(cells.read(out, arguments.pop("around"), "around"), **arguments).write(out)
+        else:
+            cells.outputs(out, arguments["name"])
+            files = getattr(prims, command)(**arguments).write(out)
     except BadArgument as problem:
+        if problem.argument == "cell":
+            problem = BadArgument("around", problem.problem)        # guard's keyword for the cell inside
         sys.stderr.write(f"bru {command}: error: {problem}\n")
         return 2
     print(f"bru {command}: wrote {files.gds}, {files.spice} and {files.nets}")

@@ -54,9 +54,28 @@ class Drawing:
         for value in (x, y):
             if value % tech.GRID:
                 raise AssertionError(f"{self.name}: {child.name} placed at {value} nm, off the {tech.GRID} nm grid")
-        rotation = db.Trans.R180 if turned else db.Trans.R0
+        rotation = 2 if turned else 0         # quarter turns
         self.cell.insert(db.CellInstArray(target.cell_index(), db.Trans(rotation, False, x, y)))
         return target
+
+    def polygons(self, layer, region, net=None, shield=False):
+        """Every merged polygon of a klayout Region, holes kept; each recorded with its net."""
+        for polygon in region.merged().each():
+            for point in list(polygon.each_point_hull()) + [p for h in range(polygon.holes()) for p in polygon.each_point_hole(h)]:
+                if point.x % tech.GRID or point.y % tech.GRID:
+                    raise AssertionError(f"{self.name}: {layer} at {point} is off the {tech.GRID} nm grid")
+            self.cell.shapes(self.index(layer)).insert(polygon)
+            if net is not None:
+                self.record.append({"net": net, "layer": layer, "track": None, "shield": shield,
+                                    "points": [[um(p.x), um(p.y)] for p in polygon.each_point_hull()],
+                                    "holes": [[[um(p.x), um(p.y)] for p in polygon.each_point_hole(h)]
+                                              for h in range(polygon.holes())]})
+
+    def account(self, layer, box, net, track=None, shield=False):
+        """Record a conductor that a placed cell draws, so the net record holds it too."""
+        x1, y1, x2, y2 = box
+        self.record.append({"net": net, "layer": layer, "track": track, "shield": shield,
+                            "points": [[um(x1), um(y1)], [um(x2), um(y1)], [um(x2), um(y2)], [um(x1), um(y2)]]})
 
     def label(self, metal, text, x, y, box):
         """A port: its name on the metal's label layer and the metal's pin shape, in the top cell."""

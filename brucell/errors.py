@@ -1,5 +1,6 @@
 OPTIONS = {"dev": "--dev", "w": "--w", "l": "--l", "fingers": "--fingers", "dummies": "--dummies",
-           "pattern": "--pattern", "ratio": "--ratio", "name": "--name", "out": "-o", "sizes": "--set"}   # keywords that bru takes
+           "pattern": "--pattern", "ratio": "--ratio", "name": "--name", "out": "-o", "sizes": "--set",
+           "around": "--around", "kind": "--kind", "unit": "--unit", "groups": "--groups", "size": "--size"}   # keywords that bru takes
 
 
 class BadArgument(ValueError):

@@ -6,8 +6,20 @@ import klayout.db as db
 from . import tech
 
 
+class Centred:
+    """x and y of the middle of a box held as x1, y1, x2, y2."""
+
+    @property
+    def x(self):
+        return (self.x1 + self.x2) / 2
+
+    @property
+    def y(self):
+        return (self.y1 + self.y2) / 2
+
+
 @dataclass(frozen=True)
-class Finger:
+class Finger(Centred):
     """A gate read from the GDS: its net, the diffusion nets on its left and right, its box and sa, sb, all in um.
 
     sa and sb are the BSIM4 instance parameters of the finger: the distance from the gate's left
@@ -25,14 +37,6 @@ class Finger:
     sb: float
 
     @property
-    def x(self):
-        return (self.x1 + self.x2) / 2
-
-    @property
-    def y(self):
-        return (self.y1 + self.y2) / 2
-
-    @property
     def length(self):
         return self.x2 - self.x1
 
@@ -47,6 +51,27 @@ class Diffusion:
     y1: float
     x2: float
     y2: float
+
+
+@dataclass(frozen=True)
+class Side:
+    """Licons along one side of a tap loop: their count, and the longest stretch of the hole's edge
+    beside that side with no licon across from it, in um."""
+    licons: int
+    gap: float
+
+
+@dataclass(frozen=True)
+class Loop:
+    """One merged polygon of tap: its box and the boxes of its holes in um, and for a loop with
+    exactly one hole, a Side each for bottom, top, left and right."""
+    box: tuple
+    holes: tuple
+    sides: dict
+
+    @property
+    def closed(self):
+        return len(self.holes) == 1
 
 
 @dataclass(frozen=True)
@@ -67,23 +92,7 @@ class _Read:
     """A GDS read once: flat regions of the layers for geometry, and the nets joined through contacts."""
 
     def __init__(self, gds, cell):
-        self.path = Path(gds)
-        if not self.path.is_file():
-            raise ReadError(f"{self.path}: no such GDS file")
-        self.layout = db.Layout()
-        try:
-            self.layout.read(str(self.path))
-        except RuntimeError as problem:
-            raise ReadError(f"{self.path}: not a readable GDS ({problem})") from None
-        if cell is None:
-            tops = self.layout.top_cells()
-            if len(tops) != 1:
-                raise ReadError(f"{self.path}: {len(tops)} top cells; name the one to read")
-            self.top = tops[0]
-        else:
-            self.top = self.layout.cell(cell)
-            if self.top is None:
-                raise ReadError(f"{self.path}: no cell {cell}")
+        self.path, self.layout, self.top = open_layout(gds, cell)
         self.dbu = self.layout.dbu
         self.poly, self.diff = self.flat("poly.drawing"), self.flat("diff.drawing")
         self.gate = self.poly & self.diff
@@ -140,6 +149,27 @@ class _Read:
 
     def where(self, box):
         return f"{self.um(box.center().x):.3f}, {self.um(box.center().y):.3f} um"
+
+
+def open_layout(gds, cell):
+    """(path, layout, the cell named or the only top cell) of a GDS file."""
+    path = Path(gds)
+    if not path.is_file():
+        raise ReadError(f"{path}: no such GDS file")
+    layout = db.Layout()
+    try:
+        layout.read(str(path))
+    except RuntimeError as problem:
+        raise ReadError(f"{path}: not a readable GDS ({problem})") from None
+    if cell is None:
+        tops = layout.top_cells()
+        if len(tops) != 1:
+            raise ReadError(f"{path}: {len(tops)} top cells; name the one to read")
+        return path, layout, tops[0]
+    top = layout.cell(cell)
+    if top is None:
+        raise ReadError(f"{path}: no cell {cell}")
+    return path, layout, top
 
 
 def _inside(polygon):
@@ -264,3 +294,58 @@ def stress(group):
     if not group:
         raise ReadError("no finger in the group")
     return sum(1 / (f.sa + f.length / 2) + 1 / (f.sb + f.length / 2) for f in group) / len(group)
+
+
+# GUARD RINGS
+
+def rings(gds, cell=None):
+    """Every tap loop that the cell itself draws (its children left out), merged, left to right.
+
+    A closed ring is one loop with one hole. A ring cut anywhere, by as little as one database
+    unit, has no hole.
+    """
+    path, layout, top = open_layout(gds, cell)
+
+    def own(name):
+        index = layout.find_layer(*tech.layer(name))
+        return db.Region() if index is None else db.Region(top.shapes(index))
+
+    licons = own("licon1.drawing")
+    loops = []
+    for polygon in own("tap.drawing").merged().each():
+        holes = []
+        for number in range(polygon.holes()):
+            holes.append(db.Polygon(list(polygon.each_point_hole(number))).bbox())
+        sides = {}
+        if len(holes) == 1:
+            inside = licons.inside(db.Region(polygon))
+            sides = _sides(polygon.bbox(), holes[0], inside, layout.dbu)
+        box = polygon.bbox()
+        loops.append(Loop(_box_um(box, layout.dbu), tuple(_box_um(hole, layout.dbu) for hole in holes), sides))
+    return sorted(loops, key=lambda loop: (loop.box[0], loop.box[1]))
+
+
+def _box_um(box, dbu):
+    return tuple(round(v * dbu, 9) for v in (box.left, box.bottom, box.right, box.top))
+
+
+def _sides(outer, hole, licons, dbu):
+    """A Side for each band of the loop between its outer edge and the hole."""
+    bands = {"bottom": (db.Box(outer.left, outer.bottom, outer.right, hole.bottom), "x"),
+             "top": (db.Box(outer.left, hole.top, outer.right, outer.top), "x"),
+             "left": (db.Box(outer.left, outer.bottom, hole.left, outer.top), "y"),
+             "right": (db.Box(hole.right, outer.bottom, outer.right, outer.top), "y")}
+    sides = {}
+    for name, (band, axis) in bands.items():
+        found = [shape.bbox() for shape in licons.inside(db.Region(band)).each()]
+        if axis == "x":
+            spans, start, end = [(b.left, b.right) for b in found], hole.left, hole.right
+        else:
+            spans, start, end = [(b.bottom, b.top) for b in found], hole.bottom, hole.top
+        longest, reached = 0, start
+        for low, high in sorted(spans):
+            longest = max(longest, low - reached)
+            reached = max(reached, high)
+        longest = max(longest, end - reached)
+        sides[name] = Side(len(found), round(longest * dbu, 9))
+    return sides

@@ -62,7 +62,8 @@ def magic_output_block(name):
 def test_each_rule_has_the_value_of_its_deck(key):
     value, name, deck = tech.RULES[key]
     if deck == "klayout":
-        assert any(f": {value:g}um" in message for message in klayout_message(name)), klayout_message(name)
+        figures = [float(found) for message in klayout_message(name) for found in re.findall(r":\s*([0-9.]+)\s*um", message)]
+        assert value in figures, klayout_message(name)
     elif deck == "magic":
         numbers = {round(value * 1000), round(value * 1e6)}   # lengths in nm; areas in nm2
         assert any(numbers & {int(n) for n in re.findall(r"\s(\d+)\s", line)} for line in magic_statements(name)), \
