@@ -332,7 +332,7 @@ class Geometry:
     def low_region(self):
         top = -PLATE_CLEAR - 100
         count = len(self.low_buses())
-        return top - count * LOW_BUS_PITCH - SHEET_MARGIN, top
+        return top - (count - 1) * LOW_BUS_PITCH - LOW_BUS, top
 
     def top_buses(self):
         return [f"{g}_top" for g, _ in self.plan.groups]

@@ -5,7 +5,8 @@ Each finding of "brucell: design review of the architecture" has a row here, wit
 and severity, the fix or the reason for none, the test or run that answers it, and its state. The
 two cases of the second review of the plan are DR-9 and DR-10. Rows whose code starts with S come
 from the sizing study itself, rows starting with P from the review of the drawn pair and mirror
-(measured at commit 2b4792f), and rows starting with O from the OTA's own benches (doc/ota.md). A finding is closed only when the test or run named has been made on
+(measured at commit 2b4792f), rows starting with O from the OTA's own benches (doc/ota.md), and rows
+starting with C from the capacitor array and the guard rings (doc/prims.md). A finding is closed only when the test or run named has been made on
 the part it concerns and passed; "answered in the model" means the sampled-data model of
 doc/study.md shows it, and the circuit has still to show it.
 
@@ -52,9 +53,11 @@ Steps are those of "brucell: architecture", section 7.
    * - DR-5
      - A trim unit sized by area put mid code off and hid the dropped-unit fault. Medium.
      - Trim unit sized by capacitance with the kit's law, 4.39 um square.
-     - tests/test_sizing.py checks the law against the kit's files; doc/study.md, DR-5 gives the
-       mid-code error and the fault's margin at each CI corner.
-     - Answered in the model. Open for the schematic and layout.
+     - tests/test_sizing.py checks the law against the kit's files and tests/test_caparray.py
+       against the model file's expression; doc/study.md, DR-5 gives the mid-code error and the
+       fault's margin at each CI corner; `bru caparray --size 41.2fF` draws the 4.39 um unit
+       (caparray_trim, DRC and LVS clean in run K).
+     - Answered in the model and drawn. Open for the schematic of the block.
    * - DR-6
      - f0 and THD read on a staircase were off by up to 0.25 %. Medium.
      - brucell/measure.py: four-parameter sine fit on held values, then harmonics 2 to 10.
@@ -137,6 +140,48 @@ Steps are those of "brucell: architecture", section 7.
        run, one polarity).
      - Answered in the model, with the 5 mV overshoot as a weakness that the second run made
        larger. Open for the limiter and the startup bench.
+   * - DR-16
+     - RSTN at full amplitude cut the code to nothing: the rule saw VOUT cross Vref/8 and 0.95 Vref
+       11 clocks apart and clamped the code to 0; VOUT stayed outside 340 to 460 mVpp for 97 to
+       112 ms. A 20 mV kick on an integrator peaked at 1071 mVpp. High.
+     - RSTN holds both integrators and both stages at VCM; the growth timer arms only after a window
+       under 2 x Vref/8; the cut is clamped; CI's kick is at most 5 mV on VOUT.
+     - The startup bench's case with RSTN pulsed at full amplitude, with its own rows on the peak
+       after RSTN and settle_ms.
+     - Open: comes with the limiter and the startup bench (step 3).
+   * - DR-17
+     - The osc bench's settling rule could never be met: the amplitude loop dithers by a code or two,
+       so the peak moves 0.6 to 1.9 % a period for ever, and about half the runs would fail the drift
+       row at random. Medium.
+     - osc presets the code near its balance and runs by whole windows until the code has reversed
+       twice; vpp_mv is the largest and the least window reading over the last windows; drift over
+       whole code cycles, its limit from the model.
+     - The osc bench at the CI corners and 3 samples; a case started 20 % off the orbit.
+     - Open: comes with the osc bench (step 3).
+   * - DR-18
+     - The amplitude loop's logic alone could overrun CI: 28 flip-flops and 52 inverters cost 64
+       CPU-s a simulated ms, 123 CPU-minutes over CI's benches. High.
+     - The budget counts the transistors of every part with a stand-in of the logic at its planned
+       size; the growth is timed on the window counter through a small table, not a divider.
+     - doc/budget.md measured on the core's schematic with the stand-in; each CI run's wall time in
+       runs/.
+     - Open: comes with the oscillator core (step 2).
+   * - DR-19
+     - Without amplitude control the core misreads amplitude and n_cap_2: at N = 2 and code 64 VOUT
+       falls from 394 to 91 mVpp in 16 ms, which reads as "oscillation dies", while the amplitude
+       loop would hold 410 mVpp. Medium.
+     - The core's step judges f0 and the trim only, from runs started on the orbit over a few
+       periods with the drift printed; n_cap_2 and every amplitude figure wait for the amplitude
+       loop.
+     - The n_cap_2 run of the amplitude loop's step.
+     - Open: comes with the amplitude loop (step 3).
+   * - DR-20
+     - The start-up cut was tuned at mid code and cut too deep on trimmed parts: at code 3 the least
+       vpp after arrival was 243 mVpp, at code 0 178 mVpp, settle_ms up to 28.8 ms. Medium.
+     - The cut is scaled by C2(code) over C2(8) from a 16-entry table; the full startup bench runs
+       at trim codes 3, 8 and 13.
+     - The startup rows at those codes in the full run.
+     - Open: comes with the limiter and the startup bench (step 3).
    * - S-1
      - Limiter thresholds about VCM turned OTA offsets into distortion: 13 of 40 samples fell
        between -45 and -42.7 dBc, with vpp up to 455 mV. High.
@@ -217,3 +262,37 @@ Steps are those of "brucell: architecture", section 7.
      - None yet.
      - The settling and loop benches include it; the sampled-data model does not.
      - Open: the model takes the layout's summing-node capacitance once the OTA is drawn.
+   * - C-1
+     - Magic's extraction adds 8.88 fF between the met4 top plate and the met3 bottom plate under
+       every 10 x 10 um unit, 4.3 % of the kit's 206.04 fF at tt (3.8 % at ss_hot, 4.9 % at
+       ff_cold): the kit's Magic technology puts the MIM planes out of the plane order, so the capm
+       does not screen met4 from met3. Low.
+     - None: the term is the same under every unit, so ratios do not see it. The absolute
+       capacitance of an extracted array reads about 4 % high, which the block's OTA loads will
+       carry.
+     - doc/prims.md, capacitance (run K): c_sw 214.92 fF against 206.04 fF; int to sw against 10
+       within 1.6e-5 % at the three CI corners.
+     - Closed for the ratios; stated for the absolute figures.
+   * - C-2
+     - Two groups of odd count cannot both have the centre: in the specification's example trim0
+       stands one row, 11.48 um, from the centre, with a dummy in the slot opposite. Low.
+     - The first odd group in the order given (sw) takes the centre, so int against sw keeps a
+       common centroid; the offset is printed by `bru caparray` and kept in the net record.
+     - tests/test_caparray.py reads the offset back from the GDS against the hand figure; the row
+       caparray_trim0 holds trim0 against sw within 0.0008 % on the extraction.
+     - Closed.
+   * - C-3
+     - Top plates of different groups still couple by up to 0.055 fF (int_top to trim3_top),
+       0.003 % of int, and a top stub ends 2.5 um from a plate across its channel. Low.
+     - Grounded met2 tracks, met3 sheet and met4 lines round every top-plate conductor; no top stub
+       ends within 2 um of another group's plate.
+     - brucell/plates.py finds no top plate within 2 um of another net, or over one, without ground
+       between (tests/test_caparray.py); the couplings from run K in doc/prims.md.
+     - Open: which term makes the 0.055 fF has not been traced.
+   * - C-4
+     - The guard rings' new nets (VSS of mirror_ptap, VDD of pair_ntap) join no device in the
+       schematic, so LVS matches them as pins only; a cell that already had a port of that name
+       would be joined to the ring by name. Low.
+     - None yet.
+     - LVS of the four ring cells (run K); no case has a port named VSS or VDD inside a ring.
+     - Open.

@@ -86,6 +86,12 @@ def test_the_report_states_each_offset(tmp_path, capsys):
     assert offsets["trim0"] == [0.0, -11.48] and offsets["int"] == [0.0, 0.0]
 
 
+def test_the_reported_size_is_the_drawn_box():
+    cell = capacitors.caparray()
+    box = cell.top.dbbox()
+    assert f"cell {box.width():.2f} x {box.height():.2f} um" in cell.report[0]
+
+
 def test_the_dummy_ring_is_complete(example):
     found = plates.capacitors(example)
     xs, ys = sorted({c.x for c in found}), sorted({c.y for c in found})

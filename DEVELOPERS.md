@@ -31,6 +31,9 @@ Dropped so far:
 - brucell:sizing: brucell/sizing reproduces the paper's equations and tables and runs the sampled-data loop (doc/study.md).
 - brucell:trim-search: brucell/trim.py, tested against the law and against the Verilog-A model in ngspice.
 - brucell:view:veriloga: veriloga/wien.va, compiled by OpenVAF and run in ngspice by tests/test_veriloga.py.
+- brucell:prim:caparray: `bru caparray` draws the specification's example and two more arrays, signed off with their own rows in signoff/prims.toml.
+
+Narrowed: brucell:prim:guard stands only for the specification's `bru guard --around fsel --kind ptap`, which needs the frequency selector; the rings round the pair and the mirror are signed off.
 
 The locked rows of the OTA (ota:spec:*) stand on the list, each by its exact name, for their layout items only: signoff/ota.toml holds each row's schematic item, which gates CI, and the layout items wait for the OTA's layout (brucell:cell:ota).
 
@@ -58,6 +61,7 @@ Beside those:
 build/ and .venv/ are made by `make` and never committed.
 
 A new sized cell is one name in CELLS and one line `bru.NAME := ...` in the Makefile.
+A ring cell reads the cell inside from build/gds, so it also gets a line that makes it wait for that cell's three files.
 The OTA has its own rule: `bru ota` writes build/spice/ota.spice alone, with the sizes that `bru ota --help` lists.
 
 The hand figures of doc/ota.md come from the OTA's operating point, which no row reads:

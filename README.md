@@ -1,10 +1,11 @@
 # brucell
 
 brucell is a Python library of SKY130 layout primitives on klayout.db, and the blocks built from it.
-Each primitive is a function that takes sizes in um and draws a cell: its GDS, a SPICE subcircuit of what it drew, and a net record.
+Each primitive is a function that takes sizes in um and returns a cell held in memory: its layout, a SPICE subcircuit of what it drew, and a net record.
+The level above places a cell by reference, and `bru` writes the files.
 The first block is a trimmable switched-capacitor Wien-bridge oscillator.
 It follows the reference paper "The Frequency Range Improvement and Realization of SC Circuits for the Wien-Bridge Oscillator" (Shin, Lee and Kim, 1987).
-So far the library draws two cells, the pair and the mirror, and builds the OTA's schematic from them (doc/ota.md).
+So far the library draws four primitives (the pair, the mirror, the capacitor array and the guard ring, doc/prims.md) and builds the OTA's schematic from the first two (doc/ota.md).
 The oscillator is sized (doc/study.md) but has no schematic or layout yet.
 
 ## Two commands
@@ -32,7 +33,7 @@ SIGNOFF OPEN means that all that failed is listed in signoff/pending, the open i
 ## The bru command
 
 `make` installs `bru` into .venv. Run it as .venv/bin/bru, or after `. .venv/bin/activate` as `bru`.
-Each command is also a library call with the same names, and writes three files: CELL.gds and CELL.nets.json in the -o folder (build/gds by default) and CELL.spice in its sibling folder spice/.
+Each command is also a library call with the same names. The call returns the cell; the command writes three files: CELL.gds and CELL.nets.json in the -o folder (build/gds by default) and CELL.spice in its sibling folder spice/.
 The examples write into a scratch folder, so that make's own cells in build/ stay as make built them.
 
 A differential pair in one row, with dummy fingers at each end:
@@ -43,12 +44,26 @@ A ratioed current mirror in one row, in common centroid:
 
     .venv/bin/bru mirror --dev pfet_01v8 --ratio 1:2:2 --pattern common-centroid -o scratch/gds
 
+An array of MIM units in two-dimensional common centroid, one top-plate and one bottom-plate net a group, in a ring of dummy units:
+
+    .venv/bin/bru caparray --unit cap_mim_m3_1 --groups int=10,sw=1,trim=1,2,4,8 --pattern cc --dummies ring -o scratch/gds
+
+A list of counts is a binary bank: trim=1,2,4,8 gives the groups trim0 to trim3. `--size` takes the unit's side in um (10 by default) or a capacitance such as 41.2fF, which the kit's model turns into the nearest side.
+Every group of even count is centred on the array within 0.01 um; the first group of odd count takes the centre slot, and any other odd group puts one unit in the free slot nearest it.
+In the example sw takes the centre and trim0 stands one row, 11.48 um, from it; `bru caparray` prints each group's offset.
+
+A closed ring of substrate tap round a cell already built into the same folder:
+
+    .venv/bin/bru guard --around pair --kind ptap -o scratch/gds
+
 From Python:
 
     import brucell
-    cell = brucell.pair(dev="nfet_01v8", w=4, l=1, fingers=4, pattern="ABBA", dummies=1, out="scratch/gds")
+    cell = brucell.pair(dev="nfet_01v8", w=4, l=1, fingers=4, pattern="ABBA", dummies=1)
+    ring = brucell.guard(cell, kind="ptap")
+    ring.write("scratch/gds")
 
-`bru pair --help` and `bru mirror --help` list every option with its default, the ports and the files.
+The ring cell's files hold the pair as a subcell and a subcircuit. `bru pair --help`, `bru mirror --help`, `bru caparray --help` and `bru guard --help` list every option with its default, the ports and the files.
 
 The OTA of every integrator and gain stage, a folded cascode built from pairs and mirrors, as one SPICE subcircuit (it has no layout yet, so it writes only scratch/spice/ota.spice):
 

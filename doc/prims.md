@@ -221,6 +221,115 @@ and m= does not set mult, so a single instance with m=4 drew one mismatch for al
 With m= (run B) the schematic's Monte Carlo read 1.6 to 2.2 times high: vos sigma 2.81 mV, ratio error sigma 2.32 % and 2.24 %.
 With one instance a finger and drawn sa and sb (run G) it reads vos sigma 1.26 mV for pair and 1.46 mV for pair_ota at tt.
 
+## The capacitor array
+
+`bru caparray` draws units of cap_mim_m3_1 on a regular grid: a capm square (10 x 10 um by default), its met3 bottom plate 0.14 um larger each side (capm.3), and a met4 top plate over the capm, joined to it by via3 on a 0.8 um pitch.
+Rows stand 1.2 um apart (capm.2b). Between the columns run channels of two kinds, in turn:
+
+- Top channels carry the top-plate tracks on met2, a grounded track on each side of every one, under a grounded met3 sheet that stays 1.2 um off the bottom plates (capm.2b_a) and 1.45 um off in fact, so that no top stub ends within 2 um of another group's plate.
+  Each unit reaches the track of its group with a met4 stub over the sheet, which drops to the track through a hole in the sheet by via3, a met3 island and via2.
+  The two stubs that face each other in a channel stand 0.85 um either side of the row's middle, with a grounded met4 line between them.
+- Bottom channels carry the bottom-plate tracks on met2. Each unit reaches its track with a met3 stub from its plate and a via2.
+  A grounded met4 line runs down the middle of the channel.
+
+Grounded met4 lines also run in every gap between rows, so each top plate is framed by ground on met4.
+The top-plate tracks leave the array upward to met4 buses over the sheet, each bus between grounded met4 lines; the bottom-plate tracks leave downward to met3 buses.
+Every pin is labelled on its bus. Units in alternate columns face opposite ways, so that each has its top channel on one side and its bottom channel on the other.
+Every segment of this wiring is in the net record with its track, and the grounded ones are marked as shields.
+
+### Placement
+
+Every pair of slots mirrored through the centre of the grid holds one group, so a group of even count is centred exactly.
+The first group of odd count takes the centre slot. Any other odd group puts its last unit in the free slot nearest the centre and a dummy in the slot opposite.
+The remaining pairs go out from the centre, each to the group furthest behind its share, and spare slots become dummies.
+The grid is the smallest of odd rows and columns that holds the pairs and keeps the cell within an aspect of 2.
+With `--dummies ring` a full ring of dummy units surrounds it, both plates on VSS.
+
+The specification's example, `bru caparray --unit cap_mim_m3_1 --groups int=10,sw=1,trim=1,2,4,8 --pattern cc --dummies ring`, gives 27 slots in 9 rows of 3 and a ring of 28 dummies, 55 units in all:
+
+| group | units | centroid offset from the centre |
+|---|---|---|
+| int | 10 | 0 |
+| sw | 1 | 0 (the centre slot) |
+| trim0 | 1 | 11.48 um (one row: 10 + 2 x 0.14 + 1.2 um) |
+| trim1, trim2, trim3 | 2, 4, 8 | 0 |
+
+The cell is 109.72 x 143.38 um, 15,732 um2 (run K), and `bru caparray` takes 0.3 s.
+tests/test_caparray.py reads the units back from the GDS with their nets: counts, centroids within 0.01 um, trim0's offset against the hand figure, and every outer slot a dummy with both plates on VSS.
+
+The Makefile draws two more arrays: caparray_small (`--groups a=2,b=1 --size 5 --dummies none`, one column of 3, 468 um2) and caparray_trim, the block's trim bank with 2 fixed units (`--groups fix=2,trim=1,2,4,8 --size 41.2fF`).
+A size in fF is turned into the side whose capacitance by the kit's model is nearest, on a 0.01 um grid: 4.39 um, 41.22 fF, a fifth of the main unit (DR-5). caparray_trim is 76.15 x 67.53 um, 5,142 um2.
+
+### Shielding
+
+brucell/plates.py reads the GDS and reports each place where a top-plate net (any net with a capm) faces another net with no ground between:
+beside it on one level within 2 um (met2, met3, and capm with met4 as one level), or over or under it with no ground covering the overlap on the levels between.
+The unit's own bottom plate under its capm is not counted. The example array gives no such place; at 3 um the check finds the ends of the top stubs 2.5 um from the plates across their channel.
+
+Magic's extraction (run K) gives these couplings of one group's top plate to other nets, summed over the array:
+
+| pair of nets | fF |
+|---|---|
+| int_top to trim3_top | 0.055 |
+| trim3_top to trim2_bot | 0.045 |
+| int_top to trim3_bot, trim2_bot, sw_bot | 0.031, 0.026, 0.017 |
+| sw_top to int_bot, trim1_top | 0.010, 0.018 |
+| top plates to VSS | 97.7 for int (9.8 a unit), 21.1 for sw, whose track runs the full height |
+
+The largest, 0.055 fF, is 0.003 % of int's 2149 fF.
+
+### Capacitance
+
+benches/caparray_cap.sp holds every plate of the extracted array at 0 V DC and drives one bottom plate at a time with 1 V at 100 kHz.
+Each group's capacitance is the imaginary part of the current into its top plate over 2 pi f, with every other plate at AC ground, as in a switched-capacitor branch whose top plate sits on a virtual ground.
+
+| figure | tt | ss_hot | ff_cold | limit |
+|---|---|---|---|---|
+| c_sw (fF) | 214.92 | 242.94 | 188.84 | |
+| the kit's unit, 10 x 10 um (fF) | 206.04 | 234.06 | 179.96 | |
+| int to sw against 10 | 1.38e-5 % | 1.20e-5 % | 1.60e-5 % | ±0.1 % |
+| trim0 to trim3 against 1, 2, 4, 8 sw | -0.0007, -0.0009, -0.0003, +0.0022 % | -0.0006, -0.0008, -0.0003, +0.0019 % | -0.0008, -0.0011, -0.0003, +0.0025 % | ±0.1 % |
+| sw over the kit's unit | +4.31 % | +3.79 % | +4.93 % | |
+
+The wiring adds 8.88 fF to every unit, the same in each, so the ratio moves by a part in 1e7.
+Most of it is not wiring: the kit's Magic technology puts the MIM planes out of the plane order, so the capm does not shield, and Magic extracts the met4 top plate over the met3 bottom plate as a parasitic of 0.0887 fF/um2, in parallel with the model's unit.
+The absolute capacitance of the extracted array therefore reads 3.8 to 4.9 % high; the ratios do not see it.
+
+The ratio's sigma, from the kit's mismatch term 4.7e-3 / sqrt((w + dw)(l + dw)) per unit: 0.0463 % for one unit, 0.0146 % for 10 in parallel, 0.0486 % for the ratio, and 0.0466 % once the fixed 8.88 fF dilutes each group.
+100 samples at tt give 0.0468 % (run K). 100 samples estimate a sigma to within 7 %.
+
+| row | figure | limit | corners | samples |
+|---|---|---|---|---|
+| caparray_ratio | caparray_cap.ratio_err_pct | -0.1 to 0.1 % | tt, ss_hot, ff_cold | nominal |
+| caparray_ratio_sigma | caparray_cap.ratio_err_pct, sigma | at most 0.1 % | tt (the mismatch term does not change with the corner) | 100 |
+| caparray_trim0 to caparray_trim3 | caparray_cap.trimK_err_pct | -0.1 to 0.1 % | tt, ss_hot, ff_cold | nominal |
+
+The limit of 0.1 % on the ratio comes from f0: a ratio error e moves f0 by e/2, and the untrimmed f0 must stay within 0.3 % of its target for the fault dropped_int_unit to show (Architecture, section 1).
+Three sigma of 0.1 % stays within that 0.3 %.
+Outside CI the bench was also run at ss -40 C with the high capacitor corner, ff 125 C with the low one, and ss 125 C low and ff -40 C high (run L).
+A MIM's model has no temperature or transistor term, so each gave exactly the figures of the CI corner with the same capacitor corner; every row held.
+
+## Guard rings
+
+`bru guard --around CELL --kind ptap|ntap` reads a cell that bru built into the output folder and draws a closed ring of tap round it, with licons along every side, li, mcons and a met1 ring, in psdm for ptap and in nsdm over an n-well for ntap.
+The ring cell places the cell inside by reference, labels its ports again in the top cell, and labels the ring's net on the ring's met1.
+
+- A ptap ring takes the substrate net that the cell already taps (B of an nfet pair or mirror), so there is one ground. Round a pfet cell, which taps no substrate, it is a new port VSS.
+- An ntap ring round a cell with an n-well fills the whole ring with n-well and takes the well's net (B of a pfet cell). Round a cell with none it is a well ring of its own, 0.84 um wide (nwell.1), on a new port VDD.
+
+The ring stands off the bounding box of the cell, every layer counted, by the largest spacing that applies; tap 0.41 um wide, li and met1 0.33 um wide.
+
+| cell | ring | gap | set by | area |
+|---|---|---|---|---|
+| pair_ptap | ptap on B | 0.505 um | psdm.1 plus the implant's enclosure | 172.26 um2 |
+| pair_ntap | ntap on VDD, well ring | 0.555 um | diff/tap.9 plus the well's enclosure | 179.85 um2 |
+| mirror_ptap | ptap on VSS | 0.505 um | psdm.1 plus the implant's enclosure | 407.37 um2 |
+| mirror_ntap | ntap on B, well merged | 0.505 um | nsdm.1 plus the implant's enclosure | 413.70 um2 |
+
+pair_ptap stands exactly at psdm.1: drawn 5 nm tighter, it failed DRC on psdm.1, while the three others still passed.
+tests/test_guard.py reads each ring back from the GDS (brucell/readback.py, rings): one tap loop with one hole round the cell, and licons on every side; a ring with one side cut shows open.
+The four rings pass DRC, LVS and extraction (run K).
+
 ## Weaknesses not mended
 
 - The brief's pair as typed has -1.55 mV of offset from stress, 15 times its own limit. Only pair_ota holds ±0.1 mV with stress.
@@ -231,7 +340,14 @@ With one instance a finger and drawn sa and sb (run G) it reads vos sigma 1.26 m
 - pair_ota's row breaks at the centre, so both devices carry the large stress term of 0.777 /um, against 0.32 to 0.49 /um in pair.
   The offset does not see it, but both Vth stand about 3.5 mV above the mean of pair's two devices (9.33 mV um x 0.37 /um), which moves the OTA's bias and headroom a little.
 - Magic writes as = 0 on the dummies whose diffusions are all on S, so their junctions are not in the extraction.
-- The layout check of the net record (brucell:check) is not built. The drains, centroids and stress terms are read by tests/test_layout.py and tools/prim_figures.py only.
+- The layout check of the net record (brucell:check) is not built. The drains, centroids and stress terms are read by tests/test_layout.py and tools/prim_figures.py only,
+  the array's units and shielding by tests/test_caparray.py, and the rings' closure by tests/test_guard.py.
+- The extracted array carries Magic's parasitic of 8.88 fF under every 10 x 10 um unit, which the capm screens in silicon. Absolute capacitances on the extraction read about 4 % high.
+- The top plates still couple to other groups by up to 0.055 fF (int_top to trim3_top), likely through the fringe between plates across the bottom channels and at the ends of the top stubs; we have not traced each term to its place.
+- trim0 stands 11.48 um from the centre with a dummy in the slot opposite: two odd groups cannot both have the centre.
+- The rings' gap is taken from the cell's bounding box over every layer, so three of the four are looser than the rules need.
+- The rings' new nets (VSS of mirror_ptap, VDD of pair_ntap) join no device in the schematic, and LVS matches them as pins only. A cell that already has a port of that name but taps no substrate would be joined to the ring by name; no case covers that.
+- An ntap ring round a cell with an n-well refuses diffusion or tap outside that well. That refusal is tested from Python only.
 
 ## Runs
 
@@ -256,6 +372,10 @@ All on this machine (8 cores), 2026-12-24 UTC. Runs A to D are of the cells befo
 - J: commit 1045c54, `taskset -c 0,1 signoff sim signoff/prims.toml pair_offset --corner tt --at trim=0,1m,-1m` and
   `... pair_offset --corner tt --at kloop=1e5,-1e5 --at trim=1m`, 06:45 UTC.
 - gm/Id, Vth and gds: ngspice by hand on the decks that `signoff sim --schematic` wrote at f809172, with the devices' operating-point values printed; those decks are not kept.
+
+- K: commit 6d330dc, `make` then `taskset -c 0,1 signoff run signoff/prims.toml`, 08:31 UTC. SIGNOFF PASS in 87 s on 2 cores against a budget of 8 minutes;
+  16 cells pass DRC, LVS and extraction. The couplings are summed from build/signoff/prims/netlists/caparray.spice.
+- L: commit 6d330dc, `signoff sim CONFIG caparray_cap --corner C` on a scratch configuration of the four crossings (ss -40 C and ff -40 C with the high capacitor corner, ss 125 C and ff 125 C with the low one), 08:40 UTC.
 
 ## Not run
 
