@@ -47,6 +47,8 @@ let gm_cp = @m.xdut.xcp2.msky130_fd_pr__pfet_01v8[gm]
 let gds_cp = @m.xdut.xcp2.msky130_fd_pr__pfet_01v8[gds]
 let gm_cn = @m.xdut.xcn2.msky130_fd_pr__nfet_01v8[gm]
 let gds_cn = @m.xdut.xcn2.msky130_fd_pr__nfet_01v8[gds]
+let gmb_cp = @m.xdut.xcp2.msky130_fd_pr__pfet_01v8[gmbs]
+let gmb_cn = @m.xdut.xcn2.msky130_fd_pr__nfet_01v8[gmbs]
 
 let id_in_ua = 1e6*abs(id_in)
 let gm_in_us = 1e6*gm_in
@@ -62,6 +64,8 @@ let gm_cp_us = 1e6*gm_cp
 let gds_cp_us = 1e6*gds_cp
 let gm_cn_us = 1e6*gm_cn
 let gds_cn_us = 1e6*gds_cn
+let gmb_cp_us = 1e6*gmb_cp
+let gmb_cn_us = 1e6*gmb_cn
 * headroom of the sources
 let vsd_top_v = v(vdd) - v(xdut.fa)
 let vds_load_v = v(xdut.y2)
@@ -83,6 +87,8 @@ echo "gm_cp_us = $&gm_cp_us"
 echo "gds_cp_us = $&gds_cp_us"
 echo "gm_cn_us = $&gm_cn_us"
 echo "gds_cn_us = $&gds_cn_us"
+echo "gmb_cp_us = $&gmb_cp_us"
+echo "gmb_cn_us = $&gmb_cn_us"
 .endc
 
 .end
