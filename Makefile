@@ -12,7 +12,7 @@ SOURCES := $(wildcard brucell/*.py) $(wildcard schematics/*.j2)
 
 # The sized cells: one name in CELLS and one line of bru arguments each.
 # The cell's files take its name; a cell named apart from its command passes --name.
-# pair and mirror are the brief's example commands; the others take each primitive to other
+# pair and mirror are the specification's example commands; the others take each primitive to other
 # devices, the kit's least sizes, a broken diffusion (ABAB), no dummies and four branches.
 CELLS := pair mirror pair_ota pair_pmos pair_min pair_interleaved mirror_nmos mirror_min mirror_four
 bru.pair := pair --dev nfet_01v8 --w 4 --l 1 --fingers 4 --pattern ABBA --dummies 1

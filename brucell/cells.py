@@ -67,6 +67,9 @@ def outputs(out, name):
         out = DEFAULT_OUT
     if not isinstance(out, (str, os.PathLike)) or not str(out):
         raise BadArgument("out", f"{inputs.shown(out)} is not a folder name")
+    kind = inputs.folder_kind(out)
+    if kind not in (None, "folder"):
+        raise BadArgument("out", f"{out} is a {kind}, not a folder")
     gds_dir = Path(out)
     spice_dir = Path(os.path.normpath(os.path.join(out, "..", "spice")))
     return Files(gds_dir / f"{name}.gds", spice_dir / f"{name}.spice", gds_dir / f"{name}.nets.json")

@@ -1,7 +1,7 @@
 from . import devices, inputs, netlist, patterns, tech
 from .cells import Cell
 from .drawing import Drawing
-from .errors import BadArgument
+from .errors import BadArgument, option
 
 ROW_MAX_UM = 1000           # dummies included
 COUNT_MAX = 2000            # a first bound on fingers and dummies, before the row's length is known
@@ -21,13 +21,14 @@ def pair(dev="nfet_01v8", w=4, l=1, fingers=4, pattern="ABBA", dummies=1, name="
     dummies = inputs.count("dummies", dummies, 0, COUNT_MAX)
     pattern = inputs.text("pattern", pattern)
     name = inputs.name("name", name)
-    _row_length("fingers", 2 * fingers + 2 * dummies, l)
+    given, least = {"fingers": fingers, "dummies": dummies}, {"fingers": 1, "dummies": 0}
+    _row_length(_pair_fingers, given, least, l)
 
     letters = patterns.pair_letters(pattern, fingers)
     terminals = {"A": ("S", "DA"), "B": ("S", "DB")}
     items = patterns.plan(letters, terminals, {"A": "GA", "B": "GB"}, "B", dummies)
     patterns.check_drains(items, ["DA", "DB"], [1, 1], "pattern")
-    _row_length("fingers", None, l, items)
+    _row_length(_pair_fingers, given, least, l, items)
 
     d = Drawing(name)
     row = devices.mos_row(d, kind["name"], w, l, items, top_nets=["S", "DA", "DB"], gate_nets=["GA", "GB"],
@@ -53,7 +54,9 @@ def mirror(dev="pfet_01v8", ratio="1:2:2", pattern="common-centroid", w=2, l=2, 
     fingers = inputs.count("fingers", fingers, 1, COUNT_MAX)
     dummies = inputs.count("dummies", dummies, 0, COUNT_MAX)
     name = inputs.name("name", name)
-    _row_length("fingers", sum(units) * fingers + 2 * dummies, l)
+    given = {"ratio": units, "fingers": fingers, "dummies": dummies}
+    least = {"ratio": [1, 1], "fingers": 1, "dummies": 0}
+    _row_length(_mirror_fingers, given, least, l)
 
     letters = patterns.centroid_fingers(units, fingers)
     outputs = [f"OUT{k}" for k in range(1, len(units))]
@@ -61,7 +64,7 @@ def mirror(dev="pfet_01v8", ratio="1:2:2", pattern="common-centroid", w=2, l=2, 
     terminals = {chr(ord("A") + k): ("S", net) for k, net in enumerate(drains)}
     items = patterns.plan(letters, terminals, {letter: "IN" for letter in terminals}, "S", dummies)
     patterns.check_drains(items, drains, units, "ratio")
-    _row_length("fingers", None, l, items)
+    _row_length(_mirror_fingers, given, least, l, items)
 
     d = Drawing(name)
     row = devices.mos_row(d, kind["name"], w, l, items, top_nets=["S"] + outputs, gate_nets=["IN"], rail_net="B",
@@ -85,15 +88,33 @@ def _device(dev, w, l):
     return kind, w, l
 
 
-def _row_length(keyword, count, l, items=None):
-    """Refuse a row longer than ROW_MAX_UM: first from the count of fingers, then from the plan."""
+def _row_length(fingers_of, given, least, l, items=None):
+    """Refuse a row longer than ROW_MAX_UM: first from its count of fingers, then from the plan.
+
+    fingers_of(values) counts the row's fingers, dummies included, for the arguments in values;
+    given holds the arguments as called and least each one's least value. The refusal names the
+    arguments that make the row long on their own, then, where the row is still long without
+    them, each other that adds to it.
+    """
     pitch = devices.pitch(l) * tech.DBU
-    if items is None:
-        length = count * pitch
-    else:
-        length = devices.length(items, l) * tech.DBU
-    if length > ROW_MAX_UM:
-        raise BadArgument(keyword, f"the row, dummies included, would be {length:.0f} um long; at most {ROW_MAX_UM} um")
+    length = fingers_of(given) * pitch if items is None else devices.length(items, l) * tech.DBU
+    if length <= ROW_MAX_UM:
+        return
+    alone = {k: fingers_of({**least, k: given[k]}) for k in given}
+    named = [k for k in given if alone[k] * pitch > ROW_MAX_UM]
+    if fingers_of({**given, **{k: least[k] for k in named}}) * pitch > ROW_MAX_UM or not named:
+        named += sorted((k for k in given if k not in named and given[k] != least[k]), key=lambda k: -alone[k])
+    options = " and ".join(option(k) for k in named)
+    raise BadArgument(named[0], f"the row, dummies included, would be {length:.0f} um long; at most {ROW_MAX_UM} um "
+                                f"({options} {'make' if len(named) > 1 else 'makes'} it long)")
+
+
+def _pair_fingers(values):
+    return 2 * values["fingers"] + 2 * values["dummies"]
+
+
+def _mirror_fingers(values):
+    return sum(values["ratio"]) * values["fingers"] + 2 * values["dummies"]
 
 
 def _row_text(row):

@@ -50,6 +50,9 @@ Steps are those of "brucell: architecture", section 7.
      - doc/study.md, DR-4 and n_cap_2: at N = 2 the loop runs, f0 moves -4.4 % to -4.8 % and the
        amplitude loop holds 400 mVpp.
      - Answered in the model: n_cap_2 is expected to stay a listed miss. The schematic run is open.
+       The gain stage is two OTAs, not the specification's three op-amps (the paper's Fig. 3, which
+       the reference copy lacks): a stated deviation, so the locked row brucell:cell:gain_three_oa
+       stays open on signoff/pending (doc/study.md, the loop).
    * - DR-5
      - A trim unit sized by area put mid code off and hid the dropped-unit fault. Medium.
      - Trim unit sized by capacitance with the kit's law, 4.39 um square.
@@ -104,15 +107,15 @@ Steps are those of "brucell: architecture", section 7.
      - Answered in the model. Open for the comparators and for the schematic case with tracker
        offsets of 4 sigma in each polarity.
    * - DR-12
-     - Signed-off figures carry no stress. High. The brief's pair as typed puts A at both ends of
+     - Signed-off figures carry no stress. High. The specification's pair as typed puts A at both ends of
        the row.
      - The schematic gives every finger its drawn sa, sb, ad, as, pd and ps; the balanced row
        pair_ota (ABBABAAB) for the OTA; the mirror has 5 dummies a side by default.
-     - doc/prims.md, stress (runs F and G): with drawn sa and sb the brief's pair reads -1.55 mV at
+     - doc/prims.md, stress (runs F and G): with drawn sa and sb the specification's pair reads -1.55 mV at
        each CI corner (hand 1.56 mV from the kit's kvth0), pair_ota under 1e-9 mV, the mirror's
        err2 at most 0.30 %; tests/test_layout.py reads sa and sb back from the GDS.
      - Open: the layout check's stress bound (brucell:check) and a sign-off on Magic's netlist with
-       drawn sa and sb are not built; the brief's pair as typed keeps its -1.55 mV. The OTA's
+       drawn sa and sb are not built; the specification's pair as typed keeps its -1.55 mV. The OTA's
        schematic carries every primitive finger's sa and sb: its systematic offset is -0.018 to
        -0.033 mV over the five corners, and -0.025 to -0.032 mV with sa and sb taken out (doc/ota.md),
        so stress moves it by under 0.01 mV.
@@ -196,7 +199,7 @@ Steps are those of "brucell: architecture", section 7.
      - tests/test_paper.py.
      - Closed.
    * - P-1
-     - The brief's pair gave DA three drain diffusions and DB two (3.36 against 2.24 um2, 25.68
+     - The specification's pair gave DA three drain diffusions and DB two (3.36 against 2.24 um2, 25.68
        against 17.12 um), since both end dummies shared their inner diffusion with DA. High.
      - A tiled pattern is read in units of two fingers on a shared drain (ABBA over 4 fingers a
        device is AA BB BB AA); a row whose matched devices get unequal drains is refused.
@@ -239,6 +242,17 @@ Steps are those of "brucell: architecture", section 7.
      - The mirror's dummy comment said "both diffusions on the source" above a dummy on OUT2. Low.
      - Each dummy's comment is written from the nets it was drawn on.
      - tests/test_layout.py reads the comments of the pair's and the mirror's dummies.
+     - Closed.
+   * - P-7
+     - Of 137 bad inputs tried against bru pair, bru mirror and bru ota at f952e39, four were not
+       refused cleanly: `bru ota -o F` with F a file wrote spice/ota.spice beside F, `bru ota -o ""`
+       named --set, and a row made long by --dummies or by the ratio's parts named --fingers. Low.
+     - Every output folder is checked first, and one that exists but is not a folder is refused
+       naming -o; the row-length refusal names the arguments that make the row long on their own,
+       then each other that adds to it.
+     - tests/test_ota.py (a file as -o for ota, pair, mirror and caparray; an empty -o from the
+       command and from the call) and tests/test_cli.py (rows made long by --dummies, --ratio,
+       --fingers and by two together), each with nothing written.
      - Closed.
    * - O-1
      - With only their own loads, the first integrator and stage B had 55.8 and 54.7 degrees of

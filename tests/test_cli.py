@@ -65,6 +65,13 @@ BAD = [
     (["pair", "--fingers", "3", "--pattern", "ABBA"], "--pattern"),  # units of two fingers need an even count
     (["mirror", "--ratio", "1:1", "--fingers", "2"], "--fingers"),   # one couple each: two devices for one centre
     (["mirror", "--ratio", "1:2:2", "--fingers", "1"], "--fingers"),  # an odd count of fingers on IN
+    (["mirror", "--dummies", "2000"], "(--dummies makes it long)"),
+    (["pair", "--dummies", "2000"], "(--dummies makes it long)"),
+    (["mirror", "--ratio", ":".join(["1"] * 50000)], "(--ratio makes it long)"),
+    (["mirror", "--ratio", "1:2:2", "--fingers", "400"], "(--fingers makes it long)"),
+    (["mirror", "--ratio", "1:20:20", "--fingers", "40", "--dummies", "300"],
+     "(--dummies and --fingers and --ratio make it long)"),   # without the dummies still 1640 fingers
+    (["pair", "--l", "19.72", "--fingers", "24", "--dummies", "1"], "(--fingers and --dummies make it long)"),
 ]
 
 

@@ -72,7 +72,7 @@ def test_the_drains_of_a_mirror_are_equal_per_unit(drawn, cell, units):
         assert totals[net].perimeter / count == pytest.approx(totals["IN"].perimeter, rel=0.01)
 
 
-def test_the_brief_pair_drains_are_what_the_hand_gives(drawn):
+def test_the_specifications_pair_drains_are_what_the_hand_gives(drawn):
     # AA BB BB AA: each drain is two regions between fingers of its own device, 0.28 x 4 um each
     sd, _ = devices.geometry(tech.nm(1))
     totals = readback.by_net(readback.diffusions(drawn["abba"].gds))
@@ -121,7 +121,7 @@ def test_the_balanced_row_gives_both_devices_the_same_stress(drawn):
     assert readback.stress(groups["A"]) == pytest.approx(readback.stress(groups["B"]), rel=1e-6)
 
 
-def test_the_brief_pair_puts_more_stress_on_a(drawn):
+def test_the_specifications_pair_puts_more_stress_on_a(drawn):
     groups, _ = letters(drawn["abba"])
     assert readback.stress(groups["A"]) > 1.1 * readback.stress(groups["B"])
 

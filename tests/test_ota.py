@@ -128,3 +128,26 @@ def test_sizes_must_be_a_mapping(tmp_path):
     with pytest.raises(brucell.BadArgument, match="pair"):
         brucell.ota({"pair": "w=4"}, out=tmp_path / "gds")
     assert files(tmp_path) == []
+
+
+# THE OUTPUT FOLDER
+
+@pytest.mark.parametrize("command", ["ota", "pair", "mirror", "caparray"])
+def test_an_output_that_is_a_file_is_refused_naming_o(tmp_path, capsys, command):
+    taken = tmp_path / "F"
+    taken.write_text("a file\n")
+    assert cli.main([command, "-o", str(taken)]) == 2
+    error = capsys.readouterr().err
+    assert "-o (keyword out)" in error and "not a folder" in error
+    assert files(tmp_path) == [taken.relative_to(tmp_path)]
+
+
+def test_an_empty_output_is_refused_naming_o_not_set(tmp_path, capsys, monkeypatch):
+    monkeypatch.chdir(tmp_path)
+    assert cli.main(["ota", "-o", ""]) == 2
+    error = capsys.readouterr().err
+    assert "-o (keyword out)" in error and "--set" not in error
+    with pytest.raises(brucell.BadArgument) as problem:
+        brucell.ota(out="")
+    assert problem.value.argument == "out"
+    assert files(tmp_path) == []

@@ -20,7 +20,7 @@ def figures(text):
     return {line.split(" = ")[0]: float(line.split(" = ")[1]) for line in text.splitlines()}
 
 
-def test_the_brief_pair_reads_as_the_hand_gives(tool, tmp_path, capsys):
+def test_the_specifications_pair_reads_as_the_hand_gives(tool, tmp_path, capsys):
     # the schematic, with its diffusion shares and one coupling added, stands in for Magic's netlist
     cell = brucell.pair().write(tmp_path / "build" / "gds")
     (tmp_path / "build" / "extracted").mkdir()

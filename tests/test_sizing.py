@@ -207,7 +207,7 @@ def test_start_up_from_rest_does_not_wind_up(tail):
 
 
 def test_pair_offset_sigma_by_hand():
-    # the brief's pair: 1.30 mV by hand and 1.296 mV simulated on the extracted cell (doc/prims.md)
+    # the specification's pair: 1.30 mV by hand and 1.296 mV simulated on the extracted cell (doc/prims.md)
     assert loop.pair_offset_sigma("nfet_01v8", 4, 1, 4) == pytest.approx(1.30e-3, rel=0.01)
     # pfet, no geometry factor: sqrt 2 x 5.856 mV um / 4 um
     assert loop.pair_offset_sigma("pfet_01v8", 4, 1, 4) == pytest.approx(2.070e-3, rel=1e-3)
@@ -294,7 +294,7 @@ def test_offsets_take_the_simulated_sigma_of_the_corner():
         drawn = study.offsets_for(4000, 3, corner=corner)
         assert np.allclose(drawn.ota[0], sigma * unit.ota[0])
         assert np.allclose(drawn.high, study.CANCELLED_SIGMA * unit.high)
-    # None keeps the brief's pair as a pfet, 2.07 mV
+    # None keeps the specification's pair as a pfet, 2.07 mV
     assert np.allclose(study.offsets_for(4000, 3).ota[0], 2.070e-3 * unit.ota[0], rtol=1e-3)
     assert study.ota_design("ff_cold").gain_db == study.OTA_GAIN_DB["ff_cold"]
     with pytest.raises(KeyError):

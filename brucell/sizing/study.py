@@ -12,7 +12,7 @@ SEED = 7
 SAMPLES = 40
 CORNERS = ("tt", "ss_hot", "ff_cold")
 GAIN_DB = 66.0              # the OTA's least gain, the study's figure for every corner
-OTA_PAIR = ("pfet_01v8", 4.0, 1.0, 4)        # the brief's pair as a pfet, the draw before the OTA existed
+OTA_PAIR = ("pfet_01v8", 4.0, 1.0, 4)        # the specification's pair as a pfet, the draw before the OTA existed
 # The OTA as simulated on its schematic (signoff/ota.toml at dfc215d): the least of gain_vcm,
 # gain_top and gain_bottom from `signoff run`, and the sigma of 100 samples of ota_dc's vos_mv
 # from `signoff sim signoff/ota.toml ota_dc --corner C --samples 100`
@@ -136,7 +136,7 @@ CANCELLED_SIGMA = 1e-3      # residual comparator offset after cancelling, the s
 def offsets_for(samples, seed, cancelled=True, corner=None, sense=1):
     """Every OTA's and every comparator's offset, each its own draw; sense=-1 turns all of them over.
 
-    corner takes the simulated OTA's sigma at that corner; None, the brief's pair as a pfet.
+    corner takes the simulated OTA's sigma at that corner; None, the specification's pair as a pfet.
     """
     if sense not in (1, -1):
         raise ValueError(f"sense is 1 or -1, not {sense!r}")

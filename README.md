@@ -76,7 +76,7 @@ How the rows are read:
 - A mirror stands in common centroid with its fingers in couples on shared drains, so every device needs an even count of fingers.
 - A row whose matched devices would get unequal drain diffusions is refused.
 - The schematic gives every finger its drawn sa and sb, so the schematic benches see stress from the diffusion edge. Magic's extraction has no sa or sb, so the signed-off figures leave stress out (doc/prims.md).
-- The brief's pair as typed puts device A at both ends of the row: -1.55 mV of offset from stress at tt (doc/prims.md). The cell pair_ota (ABBABAAB, two dummies a side) is the balanced row that the OTA uses.
+- The specification's pair as typed puts device A at both ends of the row: -1.55 mV of offset from stress at tt (doc/prims.md). The cell pair_ota (ABBABAAB, two dummies a side) is the balanced row that the OTA uses.
 - A row is at most 1 mm long, dummies included.
 
 ## The oscillator's models

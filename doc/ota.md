@@ -137,7 +137,36 @@ study's OTA gain is the least of the three gain rows at each corner, and its off
 (doc/study.md, DR-1).
 
 At ss_cold and ff_hot, the two corners that DR-7 and DR-13 asked for, the ends of the range hold 81.47 and
-82.38 dB (ss_cold) and 79.52 and 81.85 dB (ff_hot). ff_hot gives the least gain at the top of all five corners.
+82.38 dB (ss_cold) and 79.52 and 81.85 dB (ff_hot). Of the five CI corners ff_hot gives the least gain at the top;
+the crossings below go lower still, to 79.48 dB at sf 125 C.
+
+## Crossings outside CI
+
+The OTA was also run at the crossings that the specification's ranges allow beyond its five corners: sf and fs at
+-40 and 125 C, each with the low and the high capacitor corner (resistors with them), ss -40 C with the low capacitor
+corner and ff 125 C with the high one. The command was `signoff sim CONFIG BENCH --schematic` for ota_ac, ota_loop,
+ota_settle and ota_dc, on a scratch configuration of signoff/ota.toml with these corners and tt (the benches and rows
+as in signoff/ota.toml), at commit 6a8b77e, 08:46 UTC. Phase margin is the least of the four positions and settling
+the most of the eight steps.
+
+| corner | gain_vcm, dB | gain_top, dB | gain_bottom, dB | ugf, MHz | phase margin, deg | settling, us | idd, uA | swing, V |
+|---|---|---|---|---|---|---|---|---|
+| sf, -40 C, low | 81.90 | 80.81 | 81.12 | 6.282 | 66.35 | 1.169 | 3.89 | 1.30 |
+| sf, -40 C, high | 81.90 | 80.81 | 81.12 | 4.894 | 71.53 | 1.568 | 3.89 | 1.30 |
+| sf, 125 C, low | 83.34 | 79.48 | 82.37 | 4.575 | 69.58 | 1.395 | 3.96 | 1.07 |
+| sf, 125 C, high | 83.34 | 79.48 | 82.37 | 3.556 | 74.09 | 1.850 | 3.96 | 1.07 |
+| fs, -40 C, low | 82.18 | 80.71 | 81.66 | 6.114 | 66.92 | 1.138 | 3.89 | 1.28 |
+| fs, -40 C, high | 82.18 | 80.71 | 81.66 | 4.757 | 71.99 | 1.532 | 3.89 | 1.28 |
+| fs, 125 C, low | 83.56 | 79.92 | 82.54 | 4.490 | 70.22 | 1.367 | 3.97 | 1.08 |
+| fs, 125 C, high | 83.56 | 79.92 | 82.54 | 3.485 | 74.62 | 1.818 | 3.97 | 1.08 |
+| ss, -40 C, low | 82.95 | 81.47 | 82.38 | 6.153 | 66.89 | 1.140 | 3.89 | 1.28 |
+| ff, 125 C, high | 82.78 | 79.52 | 81.85 | 3.542 | 74.17 | 1.847 | 3.97 | 1.10 |
+
+Every row holds at every crossing. Four reach a worse figure than the five CI corners give: ugf 3.485 MHz (fs,
+125 C, high), phase margin 66.35 degrees (sf, -40 C, low, first integrator), settling 1.850 us (sf, 125 C, high,
+second integrator stepping down) and gain_top 79.48 dB (sf, 125 C). The nominal offset stays within -0.018 to
+-0.033 mV. The capacitor corner moves only the loads, so the gains, the current and the swing repeat between low and
+high.
 
 ## Systematic offset
 
@@ -163,8 +192,10 @@ From `signoff sim signoff/ota.toml ota_op --corner tt --schematic` at 0d89eb6, o
 | current | 2 x 1.46 (top sources) + 0.25 (IBIAS diode) + 2 x 0.25 (VBN and VCN feeds) + 0.25 (VCP) = 3.93 uA; by design, 2 x 1.5 + 1.0 = 4.0 uA | 3.93 uA | 0.98 against the design |
 | offset sigma | pair 1.303 mV (the kit's Vth term, sw_mm_vth0 with the nfet's geometry factor, W 4 L 1, 4 fingers); top sources 0.845 mV times gm ratio 0.937; load 2.135 mV times 0.454; root of the sum of squares 1.807 mV | 1.737 mV | 0.96 |
 
-The hand gain leaves out the cascodes' body transconductance, which adds about a fifth to gm/gds of each
-cascode, so the hand figure reads low. The unity-gain frequency by hand has no output capacitance of the OTA's own
+The hand gain leaves out the cascodes' body transconductance, so the hand figure reads low. ota_op prints it
+(at 7be6cc5): gmb is 2.022 uS on the p cascode and 2.467 uS on the n cascode, 0.24 and 0.22 of their gm. With
+(gm + gmb)/gds for each cascode, Rout is 1659 Mohm up and 1080 Mohm down, 654 Mohm together, and the gain
+23.00 uS x 654 Mohm = 15045, 83.55 dB, within 0.05 dB of the simulated 83.50 dB. The unity-gain frequency by hand has no output capacitance of the OTA's own
 and no second pole. The offset sigma by hand treats gm/Id as fixed and leaves out the cascodes and the bias
 mirrors, whose mismatch moves both sides alike.
 

@@ -19,14 +19,14 @@ A row whose devices would get unequal drains is refused.
 In pair the outer diffusion of every unit is S, so the end dummies share S and add no diffusion to either drain.
 pair_ota reads one letter a finger and breaks its row at the centre into two strips, ABBA and BAAB.
 Each device has one finger at the break, with a whole drain region there, and one drain shared with an end dummy, so DA and DB stay equal.
-It has the brief's sizes, and it is the cell the OTA will use, because the brief's row as typed puts A at both ends and B in the middle (see Stress).
+It has the sizes of the specification's pair, and it is the cell the OTA uses, because the specification's row as typed puts A at both ends and B in the middle (see Stress).
 
 The gate tracks GA and GB run on met2 below the row. Above it, met2 tracks run S, DA and DB from the diffusion outward, so the source track stands between the poly ends and both drains.
 
 ## The mirror's row
 
 A mirror is drawn in common centroid with its units in couples on shared drains, so every device needs an even count of fingers.
-The brief's mirror (`--dev pfet_01v8 --ratio 1:2:2 --pattern common-centroid`) has units of 2 fingers of W = 2, L = 2 and stands
+The specification's mirror (`--dev pfet_01v8 --ratio 1:2:2 --pattern common-centroid`) has units of 2 fingers of W = 2, L = 2 and stands
 C C B B A A B B C C, with IN = A in the middle, OUT1 = B and OUT2 = C, and 5 dummies a side with gate and both diffusions on S.
 Its area is 292.24 um².
 IN's drain and every gate are joined in li and run to IN's met2 track below the row. Above it the tracks run S, OUT1 and OUT2, so S stands between the poly ends and the outputs.
@@ -109,7 +109,7 @@ Offset and ratio errors with drawn sa and sb (schematic, run G) beside the extra
 
 Before the repair, with sa and sb added by hand to the old schematics at tt (run E), the pair read -0.672 mV, err2 +1.926 % and err2_mid +1.349 %.
 
-The brief's pair as typed keeps -1.55 mV, outside its own limit of ±0.1 mV, because A holds both ends of the row and B the middle.
+The specification's pair as typed keeps -1.55 mV, outside its own limit of ±0.1 mV, because A holds both ends of the row and B the middle.
 By hand, ΔVth = 9.8e-9 / 1.05 x (0.48913 - 0.32171) /um = 1.563 mV on A, so A is the weaker side and the offset is negative, against -1.551 mV simulated.
 The rows pair_vos and pair_ota_vos are simulated on the extraction and pass. Of the two cells only pair_ota holds ±0.1 mV with stress as well.
 
@@ -332,7 +332,7 @@ The four rings pass DRC, LVS and extraction (run K).
 
 ## Weaknesses not mended
 
-- The brief's pair as typed has -1.55 mV of offset from stress, 15 times its own limit. Only pair_ota holds ±0.1 mV with stress.
+- The specification's pair as typed has -1.55 mV of offset from stress, 15 times its own limit. Only pair_ota holds ±0.1 mV with stress.
 - err2 with stress (schematic, +0.298 % at ff_cold) and err2's wiring term (extracted, +0.322 % at ff_cold) are not simulated together, since no extraction carries sa and sb.
   Were they to add, err2 would pass 0.5 %.
 - err2's wiring term grows with the count of dummies (+0.173 % with one, +0.279 % with five at tt), for a reason not found.

@@ -44,8 +44,15 @@ f0 = 2 asin(x/2)/(2 pi T) with x^2 = (1/10)(U / (8 U + 10 Ut)), and the trim mov
 Stage A carries the paper's idea. Its DC gain is the switched pair's ratio, 3, whatever N is, while N sets the
 instant gain of the capacitive input. At N = 3 the two agree and the stage is -3 at every frequency; any other N
 leaves a pole and a zero apart and costs phase. With the OTAs settling fully in each phase (section DR-4 below), this
-takes the place of the paper's compensation of the op-amp's gain-bandwidth. The gain stage has two OTAs, not the
-three of the plan, so the block has four: two integrators, stage A and stage B.
+takes the place of the paper's compensation of the op-amp's gain-bandwidth.
+
+The block's gain stage is two OTAs (stage A and stage B), not the three op-amps that the specification asks for, so
+the block has four OTAs: two integrators, stage A and stage B. The specification's amplifier is the paper's Fig. 3,
+which the reference copy lacks, and the paper's Eq. 11 describes a continuous amplifier mapped by forward Z, whose
+compensation of the op-amp's gain-bandwidth does not arise when every OTA settles fully in each phase. Two OTAs keep
+the property that the paper's N = 3 gives (no phase error at N = 3) with one OTA fewer, which saves 3.9 uA and the
+simulation time of 154 transistors in every bench. This is a deviation from the specification: the locked row
+brucell:cell:gain_three_oa stays open on signoff/pending with this reason, and no run closes it.
 
 The amplitude loop scales the loop input branch. A window of 80 clocks (at least one period over the whole trim
 range) holds the highest and the lowest held VOUT. At its end their difference is compared with 2 Vref = 2 VDD/9 =
