@@ -12,3 +12,9 @@
 
 The crossings of the capacitor corners with the process and temperature extremes (run L of doc/prims.md) gave the CI corners' figures again.
 Not run: any fault, wien-full, `bru guard --around fsel` (no selector yet).
+
+## After the repairs of the review
+
+- CI: the same command in a fresh clone at 49cb915, 09:19 UTC. 4 min 15 s, exit status 0; pytest 916 passed, 3 xfailed;
+  prims SIGNOFF PASS; ota SIGNOFF OPEN (the nine layout items); wien SIGNOFF OPEN with every failing row on signoff/pending.
+- The OTA's crossings outside CI are in doc/ota.md with their command (commit 6a8b77e, 08:46 UTC).
