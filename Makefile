@@ -44,7 +44,7 @@ CONFIGS := signoff/prims.toml signoff/ota.toml signoff/wien.toml
 
 GDS := $(CELLS:%=build/gds/%.gds)
 NETS := $(CELLS:%=build/gds/%.nets.json)
-SPICE := $(CELLS:%=build/spice/%.spice) build/spice/ota.spice
+SPICE := $(CELLS:%=build/spice/%.spice) build/spice/ota.spice build/spice/wien.spice
 
 .PHONY: all test study clean
 all: $(GDS) $(NETS) $(SPICE)
@@ -69,6 +69,10 @@ build/gds/mirror_ntap.gds build/gds/mirror_ntap.nets.json build/spice/mirror_nta
 # The OTA: SPICE only until its layout exists; its sizes are bru ota's defaults (bru ota --help)
 build/spice/ota.spice: $(SOURCES) Makefile $(BRU)
 	$(BRU) ota
+
+# The oscillator core: SPICE only until its layout exists; it copies the kit's standard cells that it uses.
+build/spice/wien.spice: $(SOURCES) $(wildcard brucell/blocks/*.py) Makefile $(BRU)
+	$(BRU) block wien --ratio 10 --n 3 --trim 4
 
 # Only a last line of SIGNOFF PASS is signed off. OPEN (all that fails is pending) exits 0 and passes here.
 # FAIL, ERROR, a crash or no verdict fails; every configuration runs, so one failure does not hide another.

@@ -24,7 +24,7 @@ ROLES = {**{role: keys for role, (_, _, keys) in PRIMITIVES.items()}, **{role: k
 
 
 def ota(sizes=None, out=None, name="ota"):
-    """The folded-cascode OTA as one SPICE subcircuit, ports INP INN OUT VDD VSS IBIAS.
+    """The folded-cascode OTA as one SPICE subcircuit, ports INP INN OUT VDD VSS IBIAS, written to out.
 
     sizes maps a role (pair, load, top, pbias, nbias, casp, casn, vcp, vcn) to keywords that
     replace its defaults: the primitive's own (dev, w, l, fingers, pattern, dummies, ratio)
@@ -34,6 +34,14 @@ def ota(sizes=None, out=None, name="ota"):
     """
     name = inputs.name("name", name)
     spice = cells.outputs(out, name).spice
+    text = ota_text(sizes, name)
+    inputs.write_all([(spice, text)])
+    return spice
+
+
+def ota_text(sizes=None, name="ota"):
+    """The OTA's SPICE text, held in memory: its subcircuit and those of its primitives."""
+    name = inputs.name("name", name)
     chosen = _sizes(sizes)
     subcells, roles = [], {}
     for role, (primitive, channel, _) in PRIMITIVES.items():
@@ -52,8 +60,7 @@ def ota(sizes=None, out=None, name="ota"):
     lone = {role: _lone(role, chosen[role], channel) for role, (channel, _) in LONE.items()}
     text = netlist.render("ota", name=name, subcells=subcells, cells=roles, lone=lone,
                           pbias=chosen["pbias"], nbias=chosen["nbias"])
-    inputs.write_all([(spice, text)])
-    return spice
+    return text
 
 
 def _sizes(sizes):

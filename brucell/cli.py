@@ -1,7 +1,8 @@
 import argparse
 import sys
 
-from . import amplifiers, capacitors, cells, prims
+from . import amplifiers, blocks, capacitors, cells, prims
+from .blocks import wien as wien_block
 from .errors import BadArgument
 from .guard import guard
 
@@ -65,6 +66,17 @@ placement: every pair of slots mirrored through the centre holds one group, so e
   count is centred exactly; the first group of odd count takes the centre, and any other odd group
   puts one unit in the free slot nearest it (its offset is printed)
 """
+
+
+BLOCK_PORTS = """\
+ports of wien:
+  VDD VSS          supplies, 1.8 V
+  CLK              the 100 kHz clock; phase 1 while it is high
+  IBIAS            1 uA into the block from the platform's reference
+  TRIM0 .. TRIMk   the trim code, TRIM0 its least bit (code 8 of 4 bits is mid)
+  VOUT             the output, held through both phases
+
+file written: OUT/../spice/NAME.spice   the block's schematic, with the kit cells it uses; no layout yet"""
 
 
 class Parser(argparse.ArgumentParser):
@@ -138,6 +150,20 @@ def parser():
     array.add_argument("-o", dest="out", default=cells.DEFAULT_OUT,
                        help="output folder of GDS and net record; SPICE goes to its sibling spice/")
 
+    block = commands.add_parser("block", help="a block's schematic: the oscillator core wien (its layout comes later)",
+                                description="The block's schematic, every part a subcircuit that the layout will "
+                                            "mirror. The layout comes later.",
+                                formatter_class=Help, epilog=BLOCK_PORTS)
+    block.add_argument("block", metavar="BLOCK", help="the block: wien")
+    block.add_argument("--ratio", default="10", help=f"integrating to sampling capacitance of the first integrator, "
+                                                     f"so w0T = 1/RATIO; a whole number from {wien_block.RATIO_LEAST} to "
+                                                     f"{wien_block.RATIO_MOST}")
+    block.add_argument("--n", default="3", help=f"units of stage A's capacitive input, 1 to {wien_block.N_MOST}")
+    block.add_argument("--trim", default="4", help=f"bits of the trim bank, 1 to {wien_block.TRIM_MOST}")
+    block.add_argument("--name", default=argparse.SUPPRESS, help="cell and file name (default: the block's)")
+    block.add_argument("-o", dest="out", default=cells.DEFAULT_OUT,
+                       help="output folder of the layout to come; SPICE goes to its sibling spice/")
+
     amplifier = commands.add_parser("ota", help="the folded-cascode OTA: SPICE of the pair, load, bias mirrors and cascodes",
                                     formatter_class=Help, epilog=OTA_ROLES)
     amplifier.add_argument("--set", dest="sizes", action="append", default=[], metavar="ROLE.KEY=VALUE",
@@ -171,6 +197,12 @@ def main(argv=None):
             print(f"bru ota: wrote {spice}")
             return 0
         out = arguments.pop("out")
+        if command == "block":
+            which = arguments.pop("block")
+            cells.outputs(out, arguments.get("name", which))
+            spice = blocks.block(which, **arguments).write(out)
+            print(f"bru block: wrote {spice}")
+            return 0
         if command == "caparray":
             cells.outputs(out, arguments["name"])
             drawn = capacitors.caparray(**arguments)

@@ -1,6 +1,7 @@
 OPTIONS = {"dev": "--dev", "w": "--w", "l": "--l", "fingers": "--fingers", "dummies": "--dummies",
            "pattern": "--pattern", "ratio": "--ratio", "name": "--name", "out": "-o", "sizes": "--set",
-           "around": "--around", "kind": "--kind", "unit": "--unit", "groups": "--groups", "size": "--size"}   # keywords that bru takes
+           "around": "--around", "kind": "--kind", "unit": "--unit", "groups": "--groups", "size": "--size",
+           "block": "BLOCK", "ratio": "--ratio", "n": "--n", "trim": "--trim"}   # keywords that bru takes
 
 
 class BadArgument(ValueError):
