@@ -5,8 +5,9 @@ Each finding of "brucell: design review of the architecture" has a row here, wit
 and severity, the fix or the reason for none, the test or run that answers it, and its state. The
 two cases of the second review of the plan are DR-9 and DR-10. Rows whose code starts with S come
 from the sizing study itself, rows starting with P from the review of the drawn pair and mirror
-(measured at commit 2b4792f), rows starting with O from the OTA's own benches (doc/ota.md), and rows
-starting with C from the capacitor array and the guard rings (doc/prims.md). A finding is closed only when the test or run named has been made on
+(measured at commit 2b4792f), rows starting with O from the OTA's own benches (doc/ota.md), rows
+starting with C from the capacitor array and the guard rings (doc/prims.md), and rows starting with W
+from the oscillator core's schematic (doc/wien.md). A finding is closed only when the test or run named has been made on
 the part it concerns and passed; "answered in the model" means the sampled-data model of
 doc/study.md shows it, and the circuit has still to show it.
 
@@ -40,8 +41,11 @@ Steps are those of "brucell: architecture", section 7.
    * - DR-3
      - CI could not end in 60 minutes on 2 cores. High.
      - Budget table by count, short benches, own rows at the typical corner.
-     - doc/budget.md; each CI run's wall time in runs/.
-     - Open: comes with the budget table (step 5).
+     - doc/budget.md, measured on the core's schematic: the sign-off of signoff/wien.toml at 93ff9ee
+       took 32.2 minutes on 2 cores (six freq runs of 4.4 ms, 137 CPU-s a simulated ms), about 37
+       for the whole CI; each CI run's wall time in runs/.
+     - Open: the core fits, but the stand-in of the amplitude loop's logic projects CI at 228 minutes
+       on the schematic (DR-18).
    * - DR-4
      - In the paper N sets the phase compensation, so n_cap_2 may leave the loop running. Medium.
      - None to the amplifier. The project's stage keeps the paper's property: its DC gain is set by
@@ -59,8 +63,10 @@ Steps are those of "brucell: architecture", section 7.
      - tests/test_sizing.py checks the law against the kit's files and tests/test_caparray.py
        against the model file's expression; doc/study.md, DR-5 gives the mid-code error and the
        fault's margin at each CI corner; `bru caparray --size 41.2fF` draws the 4.39 um unit
-       (caparray_trim, DRC and LVS clean in run K).
-     - Answered in the model and drawn. Open for the schematic of the block.
+       (caparray_trim, DRC and LVS clean in run K). The core's schematic at mid code: +0.018, -0.208 and
+       +0.241 % at tt, ss_hot and ff_cold against the law's +0.038, -0.192 and +0.272 % (sign-off at
+       93ff9ee, doc/wien.md).
+     - Answered in the model and the core's schematic. The fault's margin waits for dropped_int_unit.
    * - DR-6
      - f0 and THD read on a staircase were off by up to 0.25 %. Medium.
      - brucell/measure.py: four-parameter sine fit on held values, then harmonics 2 to 10.
@@ -93,8 +99,10 @@ Steps are those of "brucell: architecture", section 7.
      - Benches read VOUT in one phase only, so a reset or a step in the other phase passed. High.
      - VOUT changes only in phase 1 and is held through phase 2 in the project's timing; the osc
        bench reads it at the end of both phases.
-     - Own row hold_step_mv at most 2 mV at every corner.
-     - Open: the osc bench is not built; its pending row carries the rule.
+     - Own row hold_step_mv at most 2 mV at every corner, read by the freq bench at the end of both
+       phases (signoff/wien.toml, judged by its goal while the block has no layout).
+     - Closed for the core's schematic: 0.63, 0.40 and 0.84 mV at tt, ss_hot and ff_cold, 0.59 to
+       0.66 mV over 3 samples (sign-off at 93ff9ee). Open for the osc bench.
    * - DR-11
      - The peak trackers' offsets were left out: a tracker that follows the wave reads the peak
        low. High.
@@ -166,9 +174,10 @@ Steps are those of "brucell: architecture", section 7.
        CPU-s a simulated ms, 123 CPU-minutes over CI's benches. High.
      - The budget counts the transistors of every part with a stand-in of the logic at its planned
        size; the growth is timed on the window counter through a small table, not a divider.
-     - doc/budget.md measured on the core's schematic with the stand-in; each CI run's wall time in
-       runs/.
-     - Open: comes with the oscillator core (step 2).
+     - doc/budget.md measured on the core's schematic with the stand-in: 29 flip-flops and 111
+       gates, 1532 transistors; core 142, stand-in 179, both 673 CPU-s a simulated ms.
+     - Open and confirmed: with the logic as planned, CI's planned benches need 1852 CPU-minutes on
+       the schematic. The amplitude loop's step must shrink the logic or simulate it apart.
    * - DR-19
      - Without amplitude control the core misreads amplitude and n_cap_2: at N = 2 and code 64 VOUT
        falls from 394 to 91 mVpp in 16 ms, which reads as "oscillation dies", while the amplitude
@@ -177,7 +186,8 @@ Steps are those of "brucell: architecture", section 7.
        periods with the drift printed; n_cap_2 and every amplitude figure wait for the amplitude
        loop.
      - The n_cap_2 run of the amplitude loop's step.
-     - Open: comes with the amplitude loop (step 3).
+     - The core's step judges f0 and the trim only and prints the amplitude's drift (freq bench). The
+       n_cap_2 run is open: it comes with the amplitude loop (step 3).
    * - DR-20
      - The start-up cut was tuned at mid code and cut too deep on trimmed parts: at code 3 the least
        vpp after arrival was 243 mVpp, at code 0 178 mVpp, settle_ms up to 28.8 ms. Medium.
@@ -310,3 +320,41 @@ Steps are those of "brucell: architecture", section 7.
      - None yet.
      - LVS of the four ring cells (run K); no case has a port named VSS or VDD inside a ring.
      - Open.
+   * - W-1
+     - ngspice's trapezoidal rule left a ringing of about 0.3 mV from one time step to the next on the
+       held nodes: the hold step read up to 2.2 mV (over its 2 mV row) and f0 moved by -0.37 % at mid
+       code. Medium.
+     - The freq bench sets xmu = 0.3, which damps the ringing.
+     - By hand at tt on 150 clocks: with xmu 0.3, Gear, or xmu 0.3 and reltol 1e-4, f0 within 0.03 %
+       of the law and a steady hold step of 0.54 to 0.64 mV (doc/wien.md).
+     - Closed at tt; checked at the other corners only through the rows.
+   * - W-2
+     - Bottom-plate sampling failed with the early and late phases one inverter apart: the bottom
+       switches' charge reached the summing nodes, the integrators' ratios read +0.6 and +1.2 % and f0
+       +0.8 %. High.
+     - The late phases come from the delay line's first cell, so an early phase turns off 0.35 to
+       0.43 ns before its late one.
+     - The map of O1 and O2 from clock to clock, by hand at tt: ratios 0.09993 and 0.09934 after the
+       change, 0.09999 and 0.09998 with the ringing damped (W-1).
+     - Closed.
+   * - W-3
+     - VCM from two pfet diodes ran in weak inversion (11 nA), 2.7 Mohm; VCM at the read instants
+       spread over 11 mV with the signal. High.
+     - Two nfet diodes, the upper one shorter, 37 kohm, with 8 U of MIM to VSS.
+     - The freq bench prints the spread of VCM at the read instants: under 1e-4 mV at every corner.
+     - Closed.
+   * - W-4
+     - The kit's dlygate4sd3_1 stops ngspice at the ss corner: the BSIM4 check of its pfet_01v8_hvt
+       of W 0.42, L 0.5 um finds Dsub and Pclm negative. Medium.
+     - The clock line uses clkdlybuf4s50_1, which passes the check.
+     - The freq bench at ss_hot in the sign-off and at the crossings outside CI.
+     - Closed for the block; the kit's model is not mended.
+   * - W-5
+     - Fewer, wider fingers on the OTA's top sources (8 of W 3 um in place of 24 of W 1 um) starved
+       the OTA: the kit's pfet at W 3 um has a higher Vth than the IBIAS diode's W 1 um, so the
+       sources gave 0.61 uA of the 1.46 uA the fold needs. Found while cutting the simulation cost.
+     - None: the OTA keeps its top sources. Taking only the mirrors' dummies from 5 to 2 a side
+       passed every OTA row (142 transistors) but was not adopted.
+     - `taskset -c 2,3 signoff run` of signoff/ota.toml on both variants by hand on 2026-12-24: the
+       first failed every gain row, the second ended SIGNOFF OPEN with its schematic items met.
+     - Closed: no change to the OTA.

@@ -33,6 +33,12 @@ Dropped so far:
 - brucell:view:veriloga: veriloga/wien.va, compiled by OpenVAF and run in ngspice by tests/test_veriloga.py.
 - brucell:prim:caparray: `bru caparray` draws the specification's example and two more arrays, signed off with their own rows in signoff/prims.toml.
 
+- brucell:bench:freq: brucell/freq.py, run by signoff/wien.toml as a command bench.
+
+Narrowed: wien:spec:f0_untrimmed* and wien:spec:f0_trimmed* to their four layout items, so that every schematic item
+of the f0 rows gates CI (DR-14); brucell:cell:clkgen and brucell:cli:block to their layout, since the schematic of the
+clock generator and `bru block wien` are built.
+
 Narrowed: brucell:prim:guard stands only for the specification's `bru guard --around fsel --kind ptap`, which needs the frequency selector; the rings round the pair and the mirror are signed off.
 
 The locked rows of the OTA (ota:spec:*) stand on the list, each by its exact name, for their layout items only: signoff/ota.toml holds each row's schematic item, which gates CI, and the layout items wait for the OTA's layout (brucell:cell:ota).
@@ -55,7 +61,8 @@ Beside those:
 
     tools/        generators of committed files (gen_layers.py writes brucell/layers.py from the kit,
                   gen_paper_tables.py writes tests/fixtures/paper_table*.csv from the reference paper),
-                  and prim_figures.py, which prints the drains, couplings and stress terms of doc/prims.md
+                  prim_figures.py, which prints the drains, couplings and stress terms of doc/prims.md,
+                  and budget.py, which measures the CPU-s per simulated ms of doc/budget.md
     .ci/run       CI: installs, runs make test, prints signoff/pending
 
 build/ and .venv/ are made by `make` and never committed.
@@ -72,6 +79,34 @@ The figures of doc/prims.md on drains, couplings and stress come from the GDS an
 
     make && signoff extract signoff/prims.toml pair mirror pair_ota
     .venv/bin/python tools/prim_figures.py . --pairs pair,pair_ota --mirrors mirror
+
+## The simulation budget
+
+doc/budget.md counts transistors with brucell/netcount.py and measures CPU-s per simulated ms with
+tools/budget.py, one ngspice on one core each (never cores that sign-off runs use):
+
+    .venv/bin/python -m brucell.netcount build/spice/wien.spice wien --cells
+    taskset -c 4 .venv/bin/python tools/budget.py core
+    taskset -c 5 .venv/bin/python tools/budget.py logic
+    taskset -c 6 .venv/bin/python tools/budget.py both
+    taskset -c 7 .venv/bin/python tools/budget.py prim --cell pair_ota --netlist build/budget/extracted/pair_ota.spice
+
+`logic` builds the stand-in of the amplitude loop's logic and prints its inventory; `logic --check` runs it
+alone and prints when it reaches each state. The kit's standard cells are copied into build/budget at each
+run and never committed. The extracted primitive comes from
+`signoff extract signoff/prims.toml pair_ota mirror --to build/budget/extracted`.
+
+## The oscillator core
+
+`make` writes build/spice/wien.spice with `bru block wien --ratio 10 --n 3 --trim 4` (doc/wien.md). signoff/wien.toml
+runs the freq bench on it as a command bench, `.venv/bin/python benches/freq.py`, which drives ngspice through
+libngspice (brucell/ngspice.py) on one continuous transient for each corner and sample. While designing:
+
+    signoff sim signoff/wien.toml freq --corner tt --samples 0 --schematic
+
+A run takes about 10 CPU-minutes. The block has no layout yet, and a binding own row on it would fail its layout
+item, which signoff/pending may not hold. The own rows of signoff/wien.toml are therefore stretch rows with a goal
+on each one's schematic figure, which gates; each becomes a plain row once the layout exists.
 
 ## The reference tables
 

@@ -6,7 +6,8 @@ The level above places a cell by reference, and `bru` writes the files.
 The first block is a trimmable switched-capacitor Wien-bridge oscillator.
 It follows the reference paper "The Frequency Range Improvement and Realization of SC Circuits for the Wien-Bridge Oscillator" (Shin, Lee and Kim, 1987).
 So far the library draws four primitives (the pair, the mirror, the capacitor array and the guard ring, doc/prims.md) and builds the OTA's schematic from the first two (doc/ota.md).
-The oscillator is sized (doc/study.md) but has no schematic or layout yet.
+The oscillator is sized (doc/study.md), and its core (selector, gain stage, switches, clock generator, trim bank,
+bias and VCM, without the amplitude loop yet) has a schematic (doc/wien.md); it has no layout yet.
 
 ## Two commands
 
@@ -79,10 +80,20 @@ How the rows are read:
 - The specification's pair as typed puts device A at both ends of the row: -1.55 mV of offset from stress at tt (doc/prims.md). The cell pair_ota (ABBABAAB, two dummies a side) is the balanced row that the OTA uses.
 - A row is at most 1 mm long, dummies included.
 
+The oscillator's core as one SPICE netlist, with the kit's standard cells that it uses copied from $PDK_ROOT
+(its layout comes later, so it writes only scratch/spice/wien.spice):
+
+    .venv/bin/bru block wien --ratio 10 --n 3 --trim 4 -o scratch/gds
+
+From Python it is `brucell.block("wien", ratio=10, n=3, trim=4)`, which returns the schematic in memory.
+
 ## The oscillator's models
 
 - brucell.sizing: the reference paper's equations and tables, the project's gain stage, and a sampled-data model of the whole loop with its amplitude loop. `python -m brucell.sizing.study` prints every table of doc/study.md.
 - brucell.measure: a four-parameter sine fit on VOUT's held values, one a clock, giving f0, amplitude and THD (harmonics 2 to 10).
 - brucell.trim: the trim law and the search that the freq bench runs.
+- brucell.freq: the freq bench, which drives ngspice through its shared library on one continuous run: f0 at mid
+  code, the trim search, the hold step and the non-overlap (doc/wien.md). signoff runs it as a command bench.
+- doc/budget.md: transistors by part, CPU-s per simulated ms and the projections of CI.
 - veriloga/wien.va: a behavioural model of the block for ngspice (compile with `openvaf --target_cpu generic veriloga/wien.va`).
 DEVELOPERS.md says where things live and how the lock and the pending list work.
