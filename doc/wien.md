@@ -164,7 +164,30 @@ the DC levels. At ss_hot the orbit started at 400 mVpp settles at 330 mVpp withi
 
 ## Crossings outside CI
 
-SEE_CROSS
+We ran the freq bench once at each crossing that the specification's ranges allow beyond the CI corners: sf and
+fs at -40 and 125 C with the low and the high capacitor corner, ss at -40 C with the low one and ff at 125 C with
+the high one. `.venv/bin/python tools/crossings.py` writes one configuration a crossing into build/crossings, and
+each ran as `taskset -c N signoff sim build/crossings/NAME.toml freq --corner NAME --samples 0 --schematic` on the
+netlist of commit 93ff9ee (nine clkdlybuf4s50_1 in the clock line), 16:15 to 16:39 UTC on 2026-12-24, six at a
+time on cores 2 to 7. Every crossing met f0_untrimmed and kept code 8.
+
+| process | C | MIM | f0, Hz | f0_err_pct | code | codes measured | trim_err_pct | hold_step_mv | nonoverlap_ns | VOUT, mVpp | drift, % | CPU-s |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| sf | -40 | low | 1595.7 | +0.262 | 8 | 8, 9 | +0.262 | 1.20 | 2.51 | 402 | -3.8 | 625 |
+| sf | -40 | high | 1588.3 | -0.202 | 8 | 8, 7 | -0.202 | 0.94 | 2.51 | 403 | +0.1 | 820 |
+| sf | 125 | low | 1595.4 | +0.243 | 8 | 8, 9 | +0.243 | 0.78 | 2.68 | 324 | -4.0 | 500 |
+| sf | 125 | high | 1588.1 | -0.217 | 8 | 8, 7 | -0.217 | 0.66 | 2.68 | 325 | -0.5 | 496 |
+| fs | -40 | low | 1595.6 | +0.256 | 8 | 8, 9 | +0.256 | 0.58 | 2.31 | 408 | -4.0 | 768 |
+| fs | -40 | high | 1588.3 | -0.207 | 8 | 8, 7 | -0.207 | 0.46 | 2.31 | 409 | -0.1 | 730 |
+| fs | 125 | low | 1595.6 | +0.256 | 8 | 8, 9 | +0.256 | 0.06 | 2.58 | 334 | -3.5 | 620 |
+| fs | 125 | high | 1588.3 | -0.207 | 8 | 8, 7 | -0.207 | 0.05 | 2.58 | 333 | -0.1 | 596 |
+| ss | -40 | low | 1595.6 | +0.256 | 8 | 8, 9 | +0.256 | 0.91 | 2.89 | 408 | -3.8 | 629 |
+| ff | 125 | high | 1588.0 | -0.221 | 8 | 8, 7 | -0.221 | 0.23 | 2.43 | 327 | -1.0 | 655 |
+
+f0 follows the capacitor corner alone: the low corner gives +0.24 to +0.26 % and the high one -0.20 to -0.22 %,
+whatever the transistors. The largest hold step, 1.20 mV at sf -40 C, is within the 2 mV of the own row, and the
+least non-overlap, 2.31 ns at fs -40 C, lies above ff_cold's 2.18 ns. At 125 C the orbit started at 400 mVpp
+settles at 324 to 334 mVpp within the warm-up, as at ss_hot; nothing holds the amplitude yet.
 
 ## Budget
 
