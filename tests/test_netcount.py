@@ -140,14 +140,14 @@ def test_the_command_prints_the_table_or_fails(tmp_path, capsys):
 
 OTA = 154                       # as drawn, dummies included (doc/ota.md)
 GATE = 2                        # a transmission gate: one nfet and one pfet
-DELAY_CELLS = (9, 8)            # instances, transistors: any sky130_fd_sc_hd delay cell
+DELAY_CELLS = (1, 8)            # instances, transistors: any sky130_fd_sc_hd delay cell
 KIT_CELLS = {"sky130_fd_sc_hd__nand2_1": (2, 4), "sky130_fd_sc_hd__nor2_1": (2, 4),
-             "sky130_fd_sc_hd__inv_1": (8, 2)}                                  # instances, transistors
-CLOCK = 9 * 8 + 2 * 4 + 2 * 4 + 4 * 2
+             "sky130_fd_sc_hd__inv_1": (10, 2)}                                  # instances, transistors
+CLOCK = 1 * 8 + 2 * 4 + 2 * 4 + 6 * 2        # the line: a delay cell and two inverters
 TRIM_INVERTERS = 4 * 2
 BIAS = 36                       # 4:1:1:1:1 in units of 4 fingers, 2 dummies a side
 VCM = 2
-MIM_UNITS = {"XVCM": 8, "XFIRST": 10 + 1 + 1, "XSECOND": 5 + 2 + 15 + 1 + 1 + 3,
+MIM_UNITS = {"XVCM": 8, "XCLOCK": 7, "XFIRST": 10 + 1 + 1, "XSECOND": 5 + 2 + 15 + 1 + 1 + 3,
              "XSTAGEA": 1 + 3 + 3 + 1, "XSTAGEB": 1 + 1 + 1 + 1 + 1}
 
 
@@ -170,8 +170,8 @@ def test_the_core_holds_the_parts_counted_by_hand(wien):
 def test_the_core_transistors_match_the_hand_count(wien):
     logic = sum(instances * transistors for instances, transistors in [DELAY_CELLS, *KIT_CELLS.values()])
     assert logic == CLOCK + TRIM_INVERTERS
-    assert wien.mosfets == 4 * OTA + 40 * GATE + logic + BIAS + VCM == 838
-    assert wien.capacitors == sum(MIM_UNITS.values()) == 60
+    assert wien.mosfets == 4 * OTA + 40 * GATE + logic + BIAS + VCM == 778
+    assert wien.capacitors == sum(MIM_UNITS.values()) == 67
 
 
 def test_the_core_parts_match_the_hand_count(wien):

@@ -9,7 +9,7 @@ from ..sizing import mim
 RATIO_LEAST, RATIO_MOST = 6, 40          # at least one main unit on the second integrator
 N_MOST = 10
 TRIM_MOST = 4
-DELAYS = 9                               # delay cells that set the non-overlap
+DELAY_UNITS = 7                          # MIM units on the clock line's loaded inverter: the non-overlap
 VCM_UNITS = 8
 KIT_CELLS = ("sky130_fd_sc_hd__inv_1", "sky130_fd_sc_hd__nand2_1", "sky130_fd_sc_hd__nor2_1",
              "sky130_fd_sc_hd__clkdlybuf4s50_1")
@@ -48,7 +48,7 @@ def wien(ratio=10, n=3, trim=4, name="wien"):
     stages = [{"label": "a", "hold": 1, "direct": n, "sc_in": 3, "sc_fb": 1, "compensated": False},
               {"label": "b", "hold": 1, "direct": 1, "sc_in": 1, "sc_fb": 1, "compensated": True}]
     values = {
-        "name": name, "ratio": ratio, "n": n, "trim": trim, "delays": DELAYS, "vcm_units": VCM_UNITS,
+        "name": name, "ratio": ratio, "n": n, "trim": trim, "delay_units": DELAY_UNITS, "vcm_units": VCM_UNITS,
         "fixed_trim": 10 - 2 ** (trim - 1), "stages": stages, "ota": ota, "bias": bias.name,
         "unit": f"{mim.UNIT_SIDE:g}", "trim_unit": f"{mim.TRIM_SIDE:g}",
         "cap": {"model": "sky130_fd_pr__cap_mim_m3_1", "unit": f"{mim.UNIT_SIDE:g}", "trim": f"{mim.TRIM_SIDE:g}"},

@@ -55,26 +55,36 @@ is the damping branch, 3 U through two switches: 66 kohm x 0.70 pF (3 U at the h
 and 0.01 % takes 9.2 time constants, 0.43 us of a phase of 5 us. The OTAs set the settling, not the switches
 (doc/ota.md: 1.84 us at most).
 
-The clock generator is made of sky130_fd_sc_hd cells copied from the kit when the netlist is built. CLK runs down
-a line of nine clkdlybuf4s50_1; phase 1 is on while CLK and the line's end are both high, phase 2 while both are
-low, so the line sets the non-overlap at both edges. The early copies, which drive the switches on the top plates,
-take CLK itself, and the late ones, for the bottom plates, take the line's first cell, so an early copy turns off
-one cell (0.35 to 0.43 ns) before its late copy and the bottom plates are sampled after the top plates open.
+The clock generator is made of sky130_fd_sc_hd cells copied from the kit when the netlist is built, and of seven
+MIM units. CLK runs down a short line: one clkdlybuf4s50_1 (D1), an inv_1 loaded by 7 U to VSS (DR), and an inv_1
+that restores the edge (CLKD). Phase 1 is on while CLK and CLKD are both high, phase 2 while both are low, so the
+loaded inverter's ramp sets the non-overlap at both edges. The early copies, which drive the switches on the top
+plates, take CLK itself, and the late ones, for the bottom plates, take D1, so an early copy turns off one cell
+(0.35 to 0.43 ns) before its late copy and the bottom plates are sampled after the top plates open.
 
 | signal | made by | switches |
 |---|---|---|
-| P1E, P1EB | nand2_1 of CLK and the line's end, and its inverter | top plates, phase 1 |
-| P1, P1B | nand2_1 of the line's first cell and its end, and its inverter | bottom plates, phase 1 |
-| P2E, P2EB | nor2_1 of CLK and the line's end, and its inverter | top plates, phase 2 |
-| P2, P2B | nor2_1 of the line's first cell and its end, and its inverter | bottom plates, phase 2 |
+| P1E, P1EB | nand2_1 of CLK and CLKD, and its inverter | top plates, phase 1 |
+| P1, P1B | nand2_1 of D1 and CLKD, and its inverter | bottom plates, phase 1 |
+| P2E, P2EB | nor2_1 of CLK and CLKD, and its inverter | top plates, phase 2 |
+| P2, P2B | nor2_1 of D1 and CLKD, and its inverter | bottom plates, phase 2 |
 
 The non-overlap is the least gap between the last switch of one phase turning off (its late signal falling and
 its complement rising through VDD/2) and the first of the other turning on. It is printed at every corner and
 held to at least 2 ns at ff_cold.
 
-The kit's delay cell dlygate4sd3_1 was the first choice. At the ss corner ngspice stops before the transient of
-any deck that holds it: the BSIM4 check of its pfet_01v8_hvt of W 0.42 um, L 0.5 um finds Dsub and Pclm negative,
-a fatal error. clkdlybuf4s50_1 has the same eight transistors and passes the check at every corner we ran.
+The line was first nine clkdlybuf4s50_1 in a row (commit 93ff9ee, the results of the next sections but the
+trim sweep and the loop gain). Each of their 36 inner stages switches in turn at every edge, and ngspice took 80 of
+its 105 time points a clock within 50 ns of the two edges: the core cost 142 CPU-s per simulated ms at tt. A line
+of one cell and the loaded inverter switches twice an edge, and the core costs 56 CPU-s per ms (doc/budget.md),
+with VOUT's reads within 5 uV of the nine-cell line's over 20 clocks at tt. The loaded inverter's fall, through
+its nfet, is faster than its rise through the pfet, so the gap after CLK rises is the shorter: with 5 U it was
+2.23 ns at ff_cold, and 7 U give 3.80 ns there.
+
+The kit's delay cell dlygate4sd3_1 was tried before clkdlybuf4s50_1. At the ss corner ngspice stops before the
+transient of any deck that holds it: the BSIM4 check of its pfet_01v8_hvt of W 0.42 um, L 0.5 um finds Dsub and
+Pclm negative, a fatal error. clkdlybuf4s50_1 has the same eight transistors and passes the check at every corner
+we ran.
 
 ## Bias and VCM
 
