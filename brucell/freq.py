@@ -229,18 +229,28 @@ def run(simulator, vdd, cap="typ"):
                   clock_time.process_time() - started, bench.notes)
 
 
-def main(environment, out):
-    """The command bench as signoff runs it: reads its SIGNOFF_ variables and prints 'name = number' lines."""
+def require(environment):
     missing = [name for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD", "SIGNOFF_CAP")
                if not environment.get(name)]
     if missing:
         raise BadArgument("environment", f"{', '.join(missing)} not set; signoff sets them for a command bench")
+
+
+def start(environment, lines=None):
+    """libngspice in the run folder with the deck loaded: freq's own, or lines built from the same variables."""
+    require(environment)
     if environment.get("SIGNOFF_DIR"):
         os.chdir(environment["SIGNOFF_DIR"])        # ngspice writes its model checks into the working folder
     simulator = Ngspice()
     simulator.command("set num_threads=1")
-    simulator.load(deck(environment["SIGNOFF_HEADER"], environment["SIGNOFF_NETLIST"], environment["SIGNOFF_VDD"],
-                        trim.MID))
+    simulator.load(lines or deck(environment["SIGNOFF_HEADER"], environment["SIGNOFF_NETLIST"], environment["SIGNOFF_VDD"],
+                                 trim.MID))
+    return simulator
+
+
+def main(environment, out):
+    """The command bench as signoff runs it: reads its SIGNOFF_ variables and prints 'name = number' lines."""
+    simulator = start(environment)
     result = run(simulator, environment["SIGNOFF_VDD"], environment["SIGNOFF_CAP"])
     for note in result.notes:
         out.write(f"note: {note}\n")

@@ -16,9 +16,9 @@ RUNNER = ROOT / "tests" / "freq_runner.py"
 MODEL = ROOT / "veriloga" / "wien.va"
 
 
-def bench(netlist, osdi=""):
-    """The freq bench on a stand-in, in a process of its own: {name: value} of what it printed."""
-    run = subprocess.run([sys.executable, str(RUNNER), str(CASES / "header_plain.spice"), str(netlist), str(osdi)],
+def bench(netlist, osdi="", name="freq"):
+    """A bench on a stand-in, in a process of its own: {name: value} of what it printed."""
+    run = subprocess.run([sys.executable, str(RUNNER), str(CASES / "header_plain.spice"), str(netlist), str(osdi), name],
                          capture_output=True, text=True, timeout=600)
     assert run.returncode == 0, run.stderr
     figures = {}
