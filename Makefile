@@ -46,7 +46,7 @@ GDS := $(CELLS:%=build/gds/%.gds)
 NETS := $(CELLS:%=build/gds/%.nets.json)
 SPICE := $(CELLS:%=build/spice/%.spice) build/spice/ota.spice build/spice/wien.spice
 
-.PHONY: all test study clean
+.PHONY: all test study clean check-trim
 all: $(GDS) $(NETS) $(SPICE)
 
 # Stamped by touch, since pip leaves bru older than pyproject.toml when nothing changed.
@@ -73,6 +73,10 @@ build/spice/ota.spice: $(SOURCES) Makefile $(BRU)
 # The oscillator core: SPICE only until its layout exists; it copies the kit's standard cells that it uses.
 build/spice/wien.spice: $(SOURCES) $(wildcard brucell/blocks/*.py) Makefile $(BRU)
 	$(BRU) block wien --ratio 10 --n 3 --trim 4
+
+# The own check behind the fault trim_switch_open: the trim sweep at tt, each bit held to the row trim_lsb.
+check-trim: build/spice/wien.spice
+	$(VENV)/bin/python tools/trimcheck.py
 
 # Only a last line of SIGNOFF PASS is signed off. OPEN (all that fails is pending) exits 0 and passes here.
 # FAIL, ERROR, a crash or no verdict fails; every configuration runs, so one failure does not hide another.

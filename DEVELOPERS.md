@@ -34,10 +34,16 @@ Dropped so far:
 - brucell:prim:caparray: `bru caparray` draws the specification's example and two more arrays, signed off with their own rows in signoff/prims.toml.
 
 - brucell:bench:freq: brucell/freq.py, run by signoff/wien.toml as a command bench.
+- brucell:bench:trimsweep and brucell:bench:loopgain: brucell/trimsweep.py and brucell/loopgain.py, run by signoff/wien.toml
+  with their own rows trim_lsb and loop_phase.
 
 Narrowed: wien:spec:f0_untrimmed* and wien:spec:f0_trimmed* to their four layout items, so that every schematic item
 of the f0 rows gates CI (DR-14); brucell:cell:clkgen and brucell:cli:block to their layout, since the schematic of the
 clock generator and `bru block wien` are built.
+
+Narrowed: brucell:fault:dropped_int_unit and brucell:fault:trim_switch_open stand for CI only: both are
+[[fault]] entries with release = true, caught in the run named on the list, and too long for CI's budget.
+brucell:fault:n_cap_2 waits for the amplitude loop; the core's run at N = 2 is in doc/wien.md.
 
 Narrowed: brucell:prim:guard stands only for the specification's `bru guard --around fsel --kind ptap`, which needs the frequency selector; the rings round the pair and the mirror are signed off.
 
@@ -104,7 +110,12 @@ libngspice (brucell/ngspice.py) on one continuous transient for each corner and 
 
     signoff sim signoff/wien.toml freq --corner tt --samples 0 --schematic
 
-A run takes about 10 CPU-minutes. The block has no layout yet, and a binding own row on it would fail its layout
+The trim sweep and the loop gain run the same way (`trimsweep`, `loopgain`), at tt only. A freq run takes about
+5 CPU-minutes, the trim sweep 16 and the loop gain 14. The two faults of signoff/wien.toml run only with --release:
+
+    signoff run signoff/wien.toml --release --only faults
+
+The block has no layout yet, and a binding own row on it would fail its layout
 item, which signoff/pending may not hold. The own rows of signoff/wien.toml are therefore stretch rows with a goal
 on each one's schematic figure, which gates; each becomes a plain row once the layout exists.
 

@@ -94,6 +94,9 @@ From Python it is `brucell.block("wien", ratio=10, n=3, trim=4)`, which returns 
 - brucell.trim: the trim law and the search that the freq bench runs.
 - brucell.freq: the freq bench, which drives ngspice through its shared library on one continuous run: f0 at mid
   code, the trim search, the hold step and the non-overlap (doc/wien.md). signoff runs it as a command bench.
+- brucell.trimsweep and brucell.loopgain: the trim sweep (f0 at codes 8, 0, 1, 2, 4 and 15, each bit's step against
+  the trim law) and the loop gain broken at stage A's input in the form of the paper's Table 2 (doc/wien.md).
+- brucell.sizing.openloop: the sampled-data model's loop gain at the same points.
 - doc/budget.md: transistors by part, CPU-s per simulated ms and the projections of CI.
 - veriloga/wien.va: a behavioural model of the block for ngspice (compile with `openvaf --target_cpu generic veriloga/wien.va`).
 DEVELOPERS.md says where things live and how the lock and the pending list work.
