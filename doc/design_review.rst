@@ -41,11 +41,13 @@ Steps are those of "brucell: architecture", section 7.
    * - DR-3
      - CI could not end in 60 minutes on 2 cores. High.
      - Budget table by count, short benches, own rows at the typical corner.
-     - doc/budget.md, measured on the core's schematic: the sign-off of signoff/wien.toml at 93ff9ee
-       took 32.2 minutes on 2 cores (six freq runs of 4.4 ms, 137 CPU-s a simulated ms), about 37
-       for the whole CI; each CI run's wall time in runs/.
-     - Open: the core fits, but the stand-in of the amplitude loop's logic projects CI at 228 minutes
-       on the schematic (DR-18).
+     - doc/budget.md, measured on the core's schematic: CI at 45e3ace took 36.2 minutes on 2 cores
+       (six freq runs, 137 CPU-s a simulated ms); with the clock line of W-6 and the trim sweep and
+       loop gain added, wien's spec took 33 minutes at f5ba1d0 (47.8 ms, 79 CPU-s a ms); each CI
+       run's wall time in runs/.
+     - Open: the core fits with its three benches, but its two faults run only with --release
+       (W-8), and the stand-in of the amplitude loop's logic projects CI at 181 minutes on the
+       schematic (DR-18).
    * - DR-4
      - In the paper N sets the phase compensation, so n_cap_2 may leave the loop running. Medium.
      - None to the amplifier. The project's stage keeps the paper's property: its DC gain is set by
@@ -66,7 +68,9 @@ Steps are those of "brucell: architecture", section 7.
        (caparray_trim, DRC and LVS clean in run K). The core's schematic at mid code: +0.018, -0.208 and
        +0.241 % at tt, ss_hot and ff_cold against the law's +0.038, -0.192 and +0.272 % (sign-off at
        93ff9ee, doc/wien.md).
-     - Answered in the model and the core's schematic. The fault's margin waits for dropped_int_unit.
+     - Closed for the core's schematic: the fault dropped_int_unit failed f0_untrimmed at every CI
+       corner, +5.44, +5.20 and +5.68 % at tt, ss_hot and ff_cold (CI at f5ba1d0, runs/); the least
+       margin is 0.20 % at ss_hot.
    * - DR-6
      - f0 and THD read on a staircase were off by up to 0.25 %. Medium.
      - brucell/measure.py: four-parameter sine fit on held values, then harmonics 2 to 10.
@@ -102,7 +106,8 @@ Steps are those of "brucell: architecture", section 7.
      - Own row hold_step_mv at most 2 mV at every corner, read by the freq bench at the end of both
        phases (signoff/wien.toml, judged by its goal while the block has no layout).
      - Closed for the core's schematic: 0.63, 0.40 and 0.84 mV at tt, ss_hot and ff_cold, 0.59 to
-       0.66 mV over 3 samples (sign-off at 93ff9ee). Open for the osc bench.
+       0.63 mV over 3 samples, 0.82 mV over the trim sweep (CI at f5ba1d0), at most 1.20 mV at the
+       crossings. Open for the osc bench.
    * - DR-11
      - The peak trackers' offsets were left out: a tracker that follows the wave reads the peak
        low. High.
@@ -175,9 +180,11 @@ Steps are those of "brucell: architecture", section 7.
      - The budget counts the transistors of every part with a stand-in of the logic at its planned
        size; the growth is timed on the window counter through a small table, not a divider.
      - doc/budget.md measured on the core's schematic with the stand-in: 29 flip-flops and 111
-       gates, 1532 transistors; core 142, stand-in 179, both 673 CPU-s a simulated ms.
-     - Open and confirmed: with the logic as planned, CI's planned benches need 1852 CPU-minutes on
-       the schematic. The amplitude loop's step must shrink the logic or simulate it apart.
+       gates, 1532 transistors; core 142, stand-in 179, both 673 CPU-s a simulated ms, and with the
+       clock line of W-6 core 77 and both 440.
+     - Open and confirmed: with the logic as planned, the benches planned for CI need 952
+       CPU-minutes on the schematic. The amplitude loop's step must shrink the logic or simulate it
+       apart.
    * - DR-19
      - Without amplitude control the core misreads amplitude and n_cap_2: at N = 2 and code 64 VOUT
        falls from 394 to 91 mVpp in 16 ms, which reads as "oscillation dies", while the amplitude
@@ -187,7 +194,9 @@ Steps are those of "brucell: architecture", section 7.
        loop.
      - The n_cap_2 run of the amplitude loop's step.
      - The core's step judges f0 and the trim only and prints the amplitude's drift (freq bench). The
-       n_cap_2 run is open: it comes with the amplitude loop (step 3).
+       core ran once at N = 2 (doc/wien.md): f0 -4.52 % at code 8, trimmed to -0.02 % at code 3, and
+       the amplitude fell from 182 to 102 mV peak in 8.5 ms. The n_cap_2 run is open: it comes with the
+       amplitude loop (step 3).
    * - DR-20
      - The start-up cut was tuned at mid code and cut too deep on trimmed parts: at code 3 the least
        vpp after arrival was 243 mVpp, at code 0 178 mVpp, settle_ms up to 28.8 ms. Medium.
@@ -358,3 +367,38 @@ Steps are those of "brucell: architecture", section 7.
      - `taskset -c 2,3 signoff run` of signoff/ota.toml on both variants by hand on 2026-12-24: the
        first failed every gain row, the second ended SIGNOFF OPEN with its schematic items met.
      - Closed: no change to the OTA.
+   * - W-6
+     - The clock line of nine clkdlybuf4s50_1 set the simulation's pace: its 36 inner stages switch in
+       turn at every edge, and ngspice spent 80 of its 105 time points a clock within 50 ns of the
+       edges. The core cost 142 CPU-s a simulated ms at tt, so the trim sweep, the loop gain and the
+       two faults could not join CI within its 45 minutes. High.
+     - One clkdlybuf4s50_1 for the early and late split, then an inv_1 loaded by 7 U of MIM and an
+       inv_1 that restores the edge: two switching events an edge. 5 U gave 2.23 ns at ff_cold, too
+       close to the 2 ns; 7 U give 3.80 ns.
+     - By hand at tt on 20 clocks (tools/budget.py's deck): 60 CPU-s a simulated ms and 72 time
+       points a clock, VOUT's reads within 5 uV of the nine-cell line's. The freq bench at the CI
+       corners and at the crossings on the new line (doc/wien.md).
+     - Closed.
+   * - W-7
+     - The trim sweep reads bit 0's step 0.45 % of itself beyond the trim law at tt (bit 1 0.15 %, bits
+       2 and 3 under 0.02 %), about 0.005 % of f0 for each bit. That is more than the kit's MIM
+       mismatch gives one Ut at 3 sigma (0.32 %), so a part at the edge of the mismatch would read
+       near 0.8 % against the row's 1 %. Low.
+     - None yet. On the behavioural model the bench reads every step within 2e-5 % of the law, so the
+       sine fit is not the cause; the amplitude jumps by a few percent at each change of code and the
+       OTAs' gain moves with the swing, which is the suspect. Not traced.
+     - The trimsweep bench at tt (own row trim_lsb, judged by its goal); the behavioural model in
+       tests/test_trimsweep.py.
+     - Open.
+   * - W-8
+     - The core's faults could not gate CI. signoff runs a fault's simulations one at a time after
+       the spec: dropped_int_unit took 24 minutes on top of a CI of 38, and trim_switch_open,
+       written against the goal of trim_lsb, stopped at once, since a goal cannot catch a fault (CI
+       at f5ba1d0 failed on it). Medium.
+     - Both faults run with --release only. trim_switch_open runs the own check behind trim_lsb,
+       tools/trimcheck.py (`make check-trim`), which holds every bit's step to that row's limits
+       and names the bit that misses.
+     - CI at f5ba1d0 for dropped_int_unit; `signoff run signoff/wien.toml --release` at ea21a9d for
+       both (runs/2026-12-24-wien.md).
+     - Closed for the core's schematic: both caught at ea21a9d (dropped_int_unit +5.20 to +5.68 %,
+       trim_switch_open bit 0 at -99.7 % of its step). Neither gates CI.

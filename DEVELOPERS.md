@@ -41,9 +41,11 @@ Narrowed: wien:spec:f0_untrimmed* and wien:spec:f0_trimmed* to their four layout
 of the f0 rows gates CI (DR-14); brucell:cell:clkgen and brucell:cli:block to their layout, since the schematic of the
 clock generator and `bru block wien` are built.
 
-Narrowed: brucell:fault:dropped_int_unit and brucell:fault:trim_switch_open stand for CI only: both are
-[[fault]] entries with release = true, caught in the run named on the list, and too long for CI's budget.
-brucell:fault:n_cap_2 waits for the amplitude loop; the core's run at N = 2 is in doc/wien.md.
+- brucell:fault:dropped_int_unit and brucell:fault:trim_switch_open: both caught by `signoff run signoff/wien.toml
+  --release` at ea21a9d (runs/2026-12-24-wien.md). They are [[fault]] entries with release = true, so CI does not
+  run them: signoff runs a fault's simulations one at a time, longer than CI's budget (doc/budget.md).
+
+Narrowed: brucell:fault:n_cap_2 waits for the amplitude loop; the core's run at N = 2 is in doc/wien.md.
 
 Narrowed: brucell:prim:guard stands only for the specification's `bru guard --around fsel --kind ptap`, which needs the frequency selector; the rings round the pair and the mirror are signed off.
 
@@ -111,9 +113,10 @@ libngspice (brucell/ngspice.py) on one continuous transient for each corner and 
     signoff sim signoff/wien.toml freq --corner tt --samples 0 --schematic
 
 The trim sweep and the loop gain run the same way (`trimsweep`, `loopgain`), at tt only. A freq run takes about
-5 CPU-minutes, the trim sweep 16 and the loop gain 14. The two faults of signoff/wien.toml run only with --release:
+5 CPU-minutes, the trim sweep 16 and the loop gain 14. The two faults of signoff/wien.toml run only with --release, which runs every check as well (its verdict fails
+while signoff/pending holds a row, but each fault is judged):
 
-    signoff run signoff/wien.toml --release --only faults
+    signoff run signoff/wien.toml --release
 
 The block has no layout yet, and a binding own row on it would fail its layout
 item, which signoff/pending may not hold. The own rows of signoff/wien.toml are therefore stretch rows with a goal

@@ -73,10 +73,9 @@ The non-overlap is the least gap between the last switch of one phase turning of
 its complement rising through VDD/2) and the first of the other turning on. It is printed at every corner and
 held to at least 2 ns at ff_cold.
 
-The line was first nine clkdlybuf4s50_1 in a row (commit 93ff9ee, the results of the next sections but the
-trim sweep and the loop gain). Each of their 36 inner stages switches in turn at every edge, and ngspice took 80 of
+The line was first nine clkdlybuf4s50_1 in a row (commit 93ff9ee). Each of their 36 inner stages switches in turn at every edge, and ngspice took 80 of
 its 105 time points a clock within 50 ns of the two edges: the core cost 142 CPU-s per simulated ms at tt. A line
-of one cell and the loaded inverter switches twice an edge, and the core costs 56 CPU-s per ms (doc/budget.md),
+of one cell and the loaded inverter switches twice an edge, and the core costs 77 CPU-s per ms (doc/budget.md),
 with VOUT's reads within 5 uV of the nine-cell line's over 20 clocks at tt. The loaded inverter's fall, through
 its nfet, is faster than its rise through the pfet, so the gap after CLK rises is the shorter: with 5 U it was
 2.23 ns at ff_cold, and 7 U give 3.80 ns there.
@@ -133,31 +132,114 @@ tt on 150 clocks.
 
 ## Results
 
-From `taskset -c 0,1 signoff run signoff/wien.toml` at commit 93ff9ee, 15:23 to 15:55 UTC on 2026-12-24:
-SIGNOFF OPEN in 32.2 minutes on 2 cores, every schematic item of f0_untrimmed, f0_trimmed and their _mc rows met,
-both goals met, and only the layout items and the rows of benches not built yet open.
+From the sign-off of signoff/wien.toml in CI on a fresh clone of commit f5ba1d0 (`taskset -c 2,3 bash .ci/run`,
+17:15 UTC on 2026-12-24, beside a second CI and the crossings on the other cores): every schematic item of
+f0_untrimmed, f0_trimmed and their _mc rows met and the goals on hold_step, nonoverlap, trim_lsb and loop_phase
+met. The figures of the freq bench:
 
 | figure | tt | ss_hot | ff_cold | sample 1 | sample 2 | sample 3 | limit |
 |---|---|---|---|---|---|---|---|
-| f0 at code 8, Hz | 1591.84 | 1588.24 | 1595.39 | 1592.19 | 1591.12 | 1591.78 | |
-| f0_err_pct | +0.018 | -0.208 | +0.241 | +0.040 | -0.027 | +0.014 | -5 to 5 |
+| f0 at code 8, Hz | 1591.85 | 1588.24 | 1595.39 | 1590.23 | 1592.53 | 1591.78 | |
+| f0_err_pct | +0.019 | -0.208 | +0.241 | -0.083 | +0.062 | +0.014 | -5 to 5 |
 | code | 8 | 8 | 8 | 8 | 8 | 8 | |
-| codes measured | 8, 9 | 8, 7 | 8, 9 | 8, 9 | 8, 7 | 8, 9 | |
-| trim_err_pct | +0.018 | -0.208 | +0.241 | +0.040 | -0.027 | +0.014 | -1 to 1 |
-| hold_step_mv | 0.634 | 0.395 | 0.841 | 0.586 | 0.662 | 0.651 | at most 2 |
-| nonoverlap_ns | 2.52 | 2.83 | 2.18 | | | | at least 2 at ff_cold |
-| VOUT, first window, mVpp | 400.9 | 329.8 | 402.0 | | | | |
-| amplitude drift over the run, % | -3.9 | -0.01 | -4.8 | | | | printed only |
-| VCM ripple, mV peak to peak | 23.6 | 20.2 | 22.2 | | | | printed only |
-| VCM at the read instants, spread, mV | 2e-5 | 5e-5 | 3e-5 | | | | printed only |
-| simulated ms | 4.42 | 4.38 | 4.40 | 4.42 | 4.42 | 4.42 | |
-| CPU-s | 564 | 565 | 730 | 638 | 538 | 600 | |
+| codes measured | 8, 9 | 8, 7 | 8, 9 | 8, 7 | 8, 9 | 8, 9 | |
+| trim_err_pct | +0.019 | -0.208 | +0.241 | -0.083 | +0.062 | +0.014 | -1 to 1 |
+| hold_step_mv | 0.635 | 0.395 | 0.841 | 0.620 | 0.592 | 0.631 | at most 2 |
+| nonoverlap_ns | 4.20 | 8.93 | 3.80 | 4.08 | 4.18 | 4.00 | at least 2 at ff_cold |
+| VOUT, first window, mVpp | 400.9 | 329.8 | 402.1 | 406.0 | 420.5 | 426.7 | |
+| amplitude drift over the run, % | -3.9 | +0.05 | -4.7 | -0.1 | -5.0 | -6.4 | printed only |
+| VCM ripple, mV peak to peak | 23.7 | 20.1 | 22.2 | 23.5 | 24.5 | 24.6 | printed only |
+| VCM at the read instants, spread, mV | 2e-5 | 5e-5 | 2e-5 | 2e-5 | 1e-5 | 2e-5 | printed only |
+| simulated ms | 4.42 | 4.38 | 4.40 | 4.38 | 4.42 | 4.42 | |
+| CPU-s | 329 | 306 | 309 | 324 | 348 | 328 | |
 
 At each corner the block lands within a third of a trim step of the target at mid code, so the search keeps code
 8, and the trimmed error equals the untrimmed one. f0 steps by -0.99 % from code 8 to 9 and by +1.03 % from 8 to 7,
-as the law gives. The three samples move f0 by 0.07 % from the kit's MIM mismatch; the OTAs' offsets shift only
-the DC levels. At ss_hot the orbit started at 400 mVpp settles at 330 mVpp within the warm-up and then holds
-(drift -0.01 %); at tt and ff_cold it decays by 4 to 5 % over the run, the finite OTA gain's damping.
+as the law gives. The three samples move f0 by up to 0.15 % from the kit's MIM mismatch; the OTAs' offsets shift
+only the DC levels. At ss_hot the orbit started at 400 mVpp settles at 330 mVpp within the warm-up and then holds;
+at tt and ff_cold it decays by 4 to 5 % over the run, the finite OTA gain's damping.
+
+The same bench on the nine-cell clock line (sign-off at 93ff9ee, 15:23 to 15:55 UTC, and CI at 45e3ace) gave the
+same f0, code and hold step at tt, ss_hot and ff_cold to the digits above, non-overlaps of 2.52, 2.83 and 2.18 ns,
+and 484 to 773 CPU-s a run. The samples differ because the clock line's seven MIM units draw mismatch of their
+own, which moves the draws of every later capacitor.
+
+## The trim sweep
+
+brucell/trimsweep.py runs the freq bench's windows on one continuous run started on the orbit: code 8, then 0, 1,
+2, 4 and 15, each after 10 warm-up clocks and over three periods or more. Each bit's step is f0 with the bit alone
+set against f0 at code 0, set beside the same step of the trim law. The own row trim_lsb holds the bit farthest
+from the law within 1 % of its step, at tt: the kit's MIM mismatch gives one Ut 0.32 % at 3 sigma and the larger
+bits less, and a bit that does nothing reads -100 %.
+
+| figure | bit 0 | bit 1 | bit 2 | bit 3 |
+|---|---|---|---|---|
+| f0 with the bit alone, Hz | 1716.59 | 1696.98 | 1659.68 | 1591.85 |
+| step from code 0, % | -1.1764 | -2.3055 | -4.4528 | -8.3579 |
+| step of the trim law, % | -1.1712 | -2.3021 | -4.4522 | -8.3582 |
+| step against the law's, % of the step | +0.445 | +0.148 | +0.014 | -0.004 |
+
+f0 at code 0 is 1737.03 Hz (+9.14 %) and at code 15 1490.78 Hz (-6.33 %), so the trim spans -6.3 to +9.1 % about
+the target. Run at tt in the same CI run: 12.79 simulated ms, 977 CPU-s. The amplitude falls from 199 to 160 mV
+peak over the run, because every change of code scales O2 by the ratio of the old and the new capacitance and
+nothing restores it. Bit 0 reads 0.005 % of f0 away from the law, which is more than its mismatch alone allows
+(W-7). On the behavioural model the bench reads every step within 2e-5 % of the law.
+
+## The loop gain
+
+brucell/loopgain.py breaks the loop at stage A's input. It rewrites the block's top as wien_open, whose stage A
+takes its input from the port LGIN, while a copy of stage A stays on O2 so the selector keeps its closed-loop load
+(its OTA biased by 0.25 uA from the bench). LGIN is VCM plus a sine held for a clock, stepping with CLK's rising
+edge, 66.7 mV peak as O2 has on the orbit, its phase continuous from one frequency to the next. The run starts on
+the orbit and takes the ratios w/w0 = 0.96 to 1.04 in turn, w0 from the trim law at code 8; each is fitted over one
+period after 1.5 periods (2.5 for the first) of settling, the selector's slower pole decaying with 0.42 of a period.
+O2 and LGIN are read at the end of phase 2, and the loop gain is the ratio of their phasors at the known frequency,
+so the closed loop oscillates where it is exactly 1.
+
+| w/w0 | bench, abs(LG) | bench, phase, deg | model, abs(LG) | model, phase, deg | paper's Table 2, abs(LG) | paper's Table 2, phase, deg |
+|---|---|---|---|---|---|---|
+| 0.96 | 0.99748 | +1.547 | 0.99766 | +1.550 | 0.99963 | +1.559 |
+| 0.98 | 0.99841 | +0.760 | 0.99859 | +0.766 | 0.99991 | +0.772 |
+| 1.00 | 0.99915 | -0.010 | 0.99934 | -0.004 | 1.00000 | -0.000 |
+| 1.02 | 0.99973 | -0.765 | 0.99992 | -0.759 | 0.99992 | -0.756 |
+| 1.04 | 1.00015 | -1.507 | 1.00035 | -1.500 | 0.99966 | -1.498 |
+
+The bench ran at tt in the CI run at f5ba1d0 (8.57 simulated ms, 839 CPU-s). The model is the sampled-data map of
+brucell/sizing/openloop.py with OTAs of 81.6 dB and 3 MHz (`python -m brucell.sizing.openloop`); the paper's
+column is the first row of its Table 2 (w0 tau = 0, ideal op-amps), from tests/fixtures.
+
+The bench and the model agree within 0.007 degree and 2e-4 in magnitude. The phase falls by 0.76 degree for each
+0.02 of w/w0, as in the paper, so a degree of phase moves f0 by about 2.6 %. At w0 the bench reads -0.010 degree,
+which puts the oscillation 0.03 % below w0: the freq bench finds f0 0.02 % below the law at tt. The own row
+loop_phase holds the phase at w0 within 1 degree either way.
+
+The magnitudes differ from the paper's in kind. The paper's row is its continuous selector at w0T = 1e-5, so abs(LG)
+falls with the square of the detuning on both sides of w0. In the switched-capacitor selector the loop input is
+sampled half a clock before the damping branch that cancels it acts, which at w0T = 0.1 gives abs(LG) a term of the
+first order in the detuning, 1.3e-3 below 1 at 0.96 and 1.4e-3 above at 1.04, zero at w0. The OTAs' finite gain
+takes a further 7e-4 off at every point; the ideal model reads 1 at w0. The phases of model and paper agree within
+0.005 degree for ideal op-amps; the selector's sine terms of order (w0T)^2/6 and w0T of 0.10004 at code 8 account
+for the rest.
+
+## N = 2 on the core
+
+The fault n_cap_2 waits for the amplitude loop (DR-19). We ran the core once with N = 2: `bru block wien --ratio 10
+--n 2 --trim 4 -o build/scratch/ncap2/gds`, then the freq bench at tt through a copy of signoff/wien.toml that
+points at that netlist (`taskset -c 5 signoff sim build/scratch/ncap2/n2.toml freq --corner tt --samples 0
+--schematic`), on the template of commit e047873, 17:02 UTC.
+
+| figure | N = 3 | N = 2 |
+|---|---|---|
+| f0 at code 8, % | +0.019 | -4.517 |
+| code found, trim_err_pct | 8, +0.019 | 3, -0.018 |
+| VOUT, first window, mVpp | 400.9 | 385.1 |
+| amplitude, first to last window, mV peak | 199 to 192 | 182 to 102 |
+| simulated ms | 4.42 | 8.47 |
+
+At N = 2 the loop still oscillates at f0 4.5 % low, close to the study's -4.6 %, and the trim brings it to
+-0.02 %. With no amplitude loop the amplitude falls by 44 % in 8.5 ms, since the gain stage's lag no longer
+balances the loop. Whether the amplitude loop holds it, as the study finds, is decided in the amplitude loop's
+step; the fault stays listed until then.
 
 ## Hand figures at tt
 
@@ -170,7 +252,7 @@ the DC levels. At ss_hot the orbit started at 400 mVpp settles at 330 mVpp withi
 | charge of one switch opening | Cox W L (V - Vt) for each device, 0.16 fC of electrons and 0.13 fC of holes at 0.9 V, half of each to a side: 0.015 fC net, the gate's overlap charges cancelling | -0.10 fC onto 206 fF (one gate, 100 ps edges, ngspice by hand) | the hand figure leaves out the edges' speed, which decides the split |
 | hold step | two top-plate switches of stage B into its 1 U hold capacitor: 2 x 0.10 fC / 206 fF = 1.0 mV, less stage A's step passed through stage B | 0.63 mV, nearly constant over the period | a step of the DC level: the difference of the two reads moves by 0.1 mV over a period |
 | VCM ripple | the largest branch returns 3 U x 67 mV = 41 fC to VCM at a phase edge: 25 mV on 1.65 pF | 23.6 mV peak to peak, 2e-5 mV at the read instants | recovered in 61 ns |
-| non-overlap, tt | eight cells of the line, 0.36 ns each rising and 0.41 ns falling (one cell by hand), less the gates: about 2.8 ns | 2.52 ns | |
+| non-overlap, tt | after CLK rises, 7 U (1.44 pF) pulled to VDD/2 by inv_1's nfet, 262 uA at 0.9 V (ngspice DC of one inv_1): 4.9 ns, high since the current is larger early in the fall | 4.20 ns | the fall sets it; the rise, through the pfet's 110 uA, gives 12 ns |
 
 ## Crossings outside CI
 
@@ -178,31 +260,52 @@ We ran the freq bench once at each crossing that the specification's ranges allo
 fs at -40 and 125 C with the low and the high capacitor corner, ss at -40 C with the low one and ff at 125 C with
 the high one. `.venv/bin/python tools/crossings.py` writes one configuration a crossing into build/crossings, and
 each ran as `taskset -c N signoff sim build/crossings/NAME.toml freq --corner NAME --samples 0 --schematic` on the
-netlist of commit 93ff9ee (nine clkdlybuf4s50_1 in the clock line), 16:15 to 16:39 UTC on 2026-12-24, six at a
-time on cores 2 to 7. Every crossing met f0_untrimmed and kept code 8.
+netlist of commit f5ba1d0 (the clock line of one cell and 7 U), 17:15 to 17:32 UTC on 2026-12-24, four at a time
+on cores 4 to 7 beside two CI runs on cores 0 to 3. Every crossing met f0_untrimmed and kept code 8.
 
 | process | C | MIM | f0, Hz | f0_err_pct | code | codes measured | trim_err_pct | hold_step_mv | nonoverlap_ns | VOUT, mVpp | drift, % | CPU-s |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| sf | -40 | low | 1595.7 | +0.262 | 8 | 8, 9 | +0.262 | 1.20 | 2.51 | 402 | -3.8 | 625 |
-| sf | -40 | high | 1588.3 | -0.202 | 8 | 8, 7 | -0.202 | 0.94 | 2.51 | 403 | +0.1 | 820 |
-| sf | 125 | low | 1595.4 | +0.243 | 8 | 8, 9 | +0.243 | 0.78 | 2.68 | 324 | -4.0 | 500 |
-| sf | 125 | high | 1588.1 | -0.217 | 8 | 8, 7 | -0.217 | 0.66 | 2.68 | 325 | -0.5 | 496 |
-| fs | -40 | low | 1595.6 | +0.256 | 8 | 8, 9 | +0.256 | 0.58 | 2.31 | 408 | -4.0 | 768 |
-| fs | -40 | high | 1588.3 | -0.207 | 8 | 8, 7 | -0.207 | 0.46 | 2.31 | 409 | -0.1 | 730 |
-| fs | 125 | low | 1595.6 | +0.256 | 8 | 8, 9 | +0.256 | 0.06 | 2.58 | 334 | -3.5 | 620 |
-| fs | 125 | high | 1588.3 | -0.207 | 8 | 8, 7 | -0.207 | 0.05 | 2.58 | 333 | -0.1 | 596 |
-| ss | -40 | low | 1595.6 | +0.256 | 8 | 8, 9 | +0.256 | 0.91 | 2.89 | 408 | -3.8 | 629 |
-| ff | 125 | high | 1588.0 | -0.221 | 8 | 8, 7 | -0.221 | 0.23 | 2.43 | 327 | -1.0 | 655 |
+| sf | -40 | low | 1595.7 | +0.259 | 8 | 8, 9 | +0.259 | 1.20 | 4.99 | 402 | -3.7 | 359 |
+| sf | -40 | high | 1588.3 | -0.204 | 8 | 8, 7 | -0.204 | 0.94 | 4.92 | 403 | +0.1 | 383 |
+| sf | 125 | low | 1595.4 | +0.244 | 8 | 8, 9 | +0.244 | 0.78 | 4.13 | 324 | -4.0 | 297 |
+| sf | 125 | high | 1588.1 | -0.216 | 8 | 8, 7 | -0.216 | 0.61 | 7.30 | 325 | -0.4 | 322 |
+| fs | -40 | low | 1595.6 | +0.257 | 8 | 8, 9 | +0.257 | 0.59 | 4.25 | 408 | -4.0 | 305 |
+| fs | -40 | high | 1588.3 | -0.207 | 8 | 8, 7 | -0.207 | 0.46 | 7.45 | 409 | -0.1 | 300 |
+| fs | 125 | low | 1595.6 | +0.256 | 8 | 8, 9 | +0.256 | 0.06 | 4.87 | 334 | -3.4 | 283 |
+| fs | 125 | high | 1588.3 | -0.206 | 8 | 8, 7 | -0.206 | 0.05 | 8.34 | 333 | -0.1 | 305 |
+| ss | -40 | low | 1595.6 | +0.254 | 8 | 8, 9 | +0.254 | 0.91 | 5.34 | 408 | -3.8 | 316 |
+| ff | 125 | high | 1588.0 | -0.223 | 8 | 8, 7 | -0.223 | 0.23 | 6.66 | 327 | -0.9 | 305 |
 
 f0 follows the capacitor corner alone: the low corner gives +0.24 to +0.26 % and the high one -0.20 to -0.22 %,
 whatever the transistors. The largest hold step, 1.20 mV at sf -40 C, is within the 2 mV of the own row, and the
-least non-overlap, 2.31 ns at fs -40 C, lies above ff_cold's 2.18 ns. At 125 C the orbit started at 400 mVpp
-settles at 324 to 334 mVpp within the warm-up, as at ss_hot; nothing holds the amplitude yet.
+least non-overlap, 4.13 ns at sf 125 C, lies above ff_cold's. At 125 C the orbit started at 400 mVpp settles at
+324 to 334 mVpp within the warm-up, as at ss_hot; nothing holds the amplitude yet.
+
+The same ten runs on the nine-cell clock line of commit 93ff9ee (16:15 to 16:39 UTC) gave f0 within 0.004 % and
+hold steps within 0.06 mV of these, with non-overlaps of 2.31 to 2.89 ns and 496 to 820 CPU-s a run.
+
+## Faults
+
+Two faults of the specification are planted on the core's schematic, each a patch of schematics/wien.spice.j2 in
+tests/faults that opens with the words that it is a deliberate test bug, after which signoff rebuilds the netlist.
+
+| fault | patch | caught by | result |
+|---|---|---|---|
+| dropped_int_unit | the first integrator keeps 9 of its 10 integrating units | f0_untrimmed on the schematic, every CI corner | +5.44, +5.20 and +5.68 % at tt, ss_hot and ff_cold (CI at f5ba1d0, and the same at ea21a9d with --release) |
+| trim_switch_open | the switch that puts bit 0's bank on O2 never closes | tools/trimcheck.py, the trim sweep at tt held to trim_lsb's limits | bit 0 steps -99.7 % off the law, bits 1 to 3 within 0.1 % (`signoff run signoff/wien.toml --release` at ea21a9d) |
+
+The study gives +5.14 to +5.63 % for the dropped unit; the least margin over the row's 5 % is 0.20 % at ss_hot.
+A goal cannot catch a fault, and trim_lsb is judged by a goal while the block has no layout, so
+trim_switch_open runs the own check behind that row (`make check-trim`), which reads the row's limits from
+signoff/wien.toml and names each bit whose step misses them. signoff runs a fault's simulations one at a time
+after the spec, 24 minutes for dropped_int_unit, so both faults run with `signoff run signoff/wien.toml
+--release` and not in CI (doc/budget.md).
 
 ## Budget
 
 doc/budget.md counts the transistors of each part, measures the CPU-s per simulated ms of the core and of a
-stand-in of the amplitude loop's logic, and projects CI and the full run.
+stand-in of the amplitude loop's logic, and projects CI and the full run. The core costs 77 CPU-s per simulated
+ms at tt with the present clock line, against 142 with the nine-cell one.
 
 ## Weaknesses
 
@@ -210,7 +313,11 @@ stand-in of the amplitude loop's logic, and projects CI and the full run.
   the start at tt after 4.4 ms, and at ss_hot the orbit settles at 330 mVpp from the same start.
 - VCM sits 3 to 9 mV below VDD/2 at 27 C and moves with temperature and the nfets' Vth; nothing trims it.
 - The hold step is a steady 0.4 to 0.8 mV from the switches' charge; no dummy switch cancels it.
-- The clock line is nine cells for 2 ns at ff_cold; the ss corner's delays are longer, which only lengthens the
-  gap.
+- The clock line's loaded inverter rises slower than it falls, so the gap after CLK rises sets the non-overlap:
+  3.80 ns at ff_cold against 8.9 ns at ss_hot.
+- Bit 0 of the trim reads 0.45 % of its step off the law at tt, cause not traced (W-7).
+- The loop gain bench rewrites the top subcircuit by its instance names; an extracted netlist, which is flat, will
+  need the break drawn as a labelled net.
+- The two faults run only with --release, not in CI.
 - The bench's ringing fix (xmu 0.3) damps the trapezoidal rule. It was checked against Gear and a tighter
   tolerance at tt only.
