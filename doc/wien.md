@@ -39,6 +39,7 @@ Every capacitor is cap_mim_m3_1, one instance a unit with its top plate (capm) f
 | stage B | held feedback, capacitive input, switched pair in and back | 1 U, 1 U, 1 U, 1 U | summing node |
 | stage B | compensation, VOUT to VSS | 1 U | VOUT |
 | VCM | bank to VSS | 8 U | VCM |
+| clock line | load of the first inverter, DR to VSS | 7 U | DR |
 
 The trim bank puts 1, 2, 4 and 8 Ut of bit 0 to 3 on the second integrator's integrating capacitor, each bank's
 bottom plate switched to O2 when its bit is set and to VCM when it is not. An unset bit thus leaves its bank
