@@ -207,7 +207,8 @@ so the closed loop oscillates where it is exactly 1.
 
 The bench ran at tt in the CI run at f5ba1d0 (8.57 simulated ms, 839 CPU-s). The model is the sampled-data map of
 brucell/sizing/openloop.py with OTAs of 81.6 dB and 3 MHz (`python -m brucell.sizing.openloop`); the paper's
-column is the first row of its Table 2 (w0 tau = 0, ideal op-amps), from tests/fixtures.
+column is the first row of its Table 2 (w0 tau = 0, ideal op-amps), from tests/fixtures. The model's column was
+printed on the working tree of f5ba1d0 at 17:00 UTC.
 
 The bench and the model agree within 0.007 degree and 2e-4 in magnitude. The phase falls by 0.76 degree for each
 0.02 of w/w0, as in the paper, so a degree of phase moves f0 by about 2.6 %. At w0 the bench reads -0.010 degree,
@@ -244,16 +245,18 @@ step; the fault stays listed until then.
 
 ## Hand figures at tt
 
+Simulated figures are those of the CI run at f5ba1d0 (section Results) unless the row names another run.
+
 | figure | by hand | simulated | note |
 |---|---|---|---|
-| f0 at code 8 | trim law: 1592.16 Hz (+0.038 %) | 1591.84 Hz (+0.018 %) | the OTAs' finite gain: VOUT/O2 is 2.9987 |
+| f0 at code 8 | trim law: 1592.16 Hz (+0.038 %) | 1591.85 Hz (+0.019 %) | the OTAs' finite gain: VOUT/O2 is 2.9987 |
 | f0 at code 8, ss_hot | 1588.50 Hz (-0.192 %) | 1588.24 Hz (-0.208 %) | |
 | f0 at code 8, ff_cold | 1595.87 Hz (+0.272 %) | 1595.39 Hz (+0.241 %) | |
-| f0 step from code 8 to 9 | 1592.16 to 1576.45 Hz, -0.99 % | 1591.84 to 1576.04 Hz, -0.99 % | |
-| charge of one switch opening | Cox W L (V - Vt) for each device, 0.16 fC of electrons and 0.13 fC of holes at 0.9 V, half of each to a side: 0.015 fC net, the gate's overlap charges cancelling | -0.10 fC onto 206 fF (one gate, 100 ps edges, ngspice by hand) | the hand figure leaves out the edges' speed, which decides the split |
+| f0 step from code 8 to 9 | 1592.16 to 1576.45 Hz, -0.99 % | 1591.85 to 1576.05 Hz, -0.99 % | |
+| charge of one switch opening | Cox W L (V - Vt) for each device, 0.16 fC of electrons and 0.13 fC of holes at 0.9 V, half of each to a side: 0.015 fC net, the gate's overlap charges cancelling | -0.10 fC onto 206 fF (one gate, 100 ps edges, a deck run by hand on 2026-12-24 and not kept) | the hand figure leaves out the edges' speed, which decides the split |
 | hold step | two top-plate switches of stage B into its 1 U hold capacitor: 2 x 0.10 fC / 206 fF = 1.0 mV, less stage A's step passed through stage B | 0.63 mV, nearly constant over the period | a step of the DC level: the difference of the two reads moves by 0.1 mV over a period |
-| VCM ripple | the largest branch returns 3 U x 67 mV = 41 fC to VCM at a phase edge: 25 mV on 1.65 pF | 23.6 mV peak to peak, 2e-5 mV at the read instants | recovered in 61 ns |
-| non-overlap, tt | after CLK rises, 7 U (1.44 pF) pulled to VDD/2 by inv_1's nfet, 262 uA at 0.9 V (ngspice DC of one inv_1): 4.9 ns, high since the current is larger early in the fall | 4.20 ns | the fall sets it; the rise, through the pfet's 110 uA, gives 12 ns |
+| VCM ripple | the largest branch returns 3 U x 67 mV = 41 fC to VCM at a phase edge: 25 mV on 1.65 pF | 23.7 mV peak to peak, 2e-5 mV at the read instants | recovered in 61 ns |
+| non-overlap, tt | after CLK rises, 7 U (1.44 pF) pulled to VDD/2 by inv_1's nfet, 262 uA at 0.9 V (ngspice DC of one inv_1 with tools/budget.py's tt header, by hand, not kept): 4.9 ns, high since the current is larger early in the fall | 4.20 ns | the fall sets it; the rise, through the pfet's 110 uA, gives 12 ns |
 
 ## Crossings outside CI
 
@@ -284,6 +287,8 @@ least non-overlap, 4.13 ns at sf 125 C, lies above ff_cold's. At 125 C the orbit
 
 The same ten runs on the nine-cell clock line of commit 93ff9ee (16:15 to 16:39 UTC) gave f0 within 0.004 % and
 hold steps within 0.06 mV of these, with non-overlaps of 2.31 to 2.89 ns and 496 to 820 CPU-s a run.
+
+Not run at the crossings: the trim sweep and the loop gain, which run at tt only, and the Monte Carlo samples.
 
 ## Faults
 
