@@ -25,6 +25,14 @@ bru.mirror_nmos := mirror --dev nfet_01v8 --ratio 1:4 --w 1 --l 1 --fingers 2 --
 bru.mirror_min := mirror --dev nfet_01v8 --ratio 1:1 --w 0.42 --l 0.15 --fingers 4 --name mirror_min
 bru.mirror_four := mirror --dev pfet_01v8 --ratio 2:1:3:1 --w 1 --l 0.5 --fingers 4 --dummies 0 --name mirror_four
 
+# The OTA's rows in their wide fingers (bru ota --help) and the block's bias mirror: rows given letter by letter,
+# single-finger units with a diffusion break, and a row without dummies.
+CELLS += pair_top mirror_tail mirror_ref mirror_bias
+bru.pair_top := pair --dev pfet_01v8 --w 4 --l 4 --fingers 6 --pattern ABBAABBABAAB --dummies 1 --name pair_top
+bru.mirror_tail := mirror --dev nfet_01v8 --ratio 1:8:1 --w 2 --l 2 --fingers 2 --pattern BBBBACBBBB --dummies 0 --name mirror_tail
+bru.mirror_ref := mirror --dev pfet_01v8 --ratio 1:1 --w 4 --l 4 --fingers 1 --pattern AB --dummies 1 --name mirror_ref
+bru.mirror_bias := mirror --dev nfet_01v8 --ratio 4:1:1:1:1 --w 2 --l 4 --fingers 2 --pattern BAACDAAE --dummies 1 --name mirror_bias
+
 # Guard rings around the cells above. Each ring cell's wait for its cell's files stands below the
 # pattern rule, so that all stays the first goal.
 CELLS += pair_ptap pair_ntap mirror_ptap mirror_ntap
@@ -44,9 +52,10 @@ CONFIGS := signoff/prims.toml signoff/ota.toml signoff/wien.toml
 
 GDS := $(CELLS:%=build/gds/%.gds)
 NETS := $(CELLS:%=build/gds/%.nets.json)
-SPICE := $(CELLS:%=build/spice/%.spice) build/spice/ota.spice build/spice/wien.spice
+BLOCK := build/spice/fsel.spice build/spice/wien_core.spice build/spice/wien.spice
+SPICE := $(CELLS:%=build/spice/%.spice) build/spice/ota.spice $(BLOCK)
 
-.PHONY: all test study clean check-trim
+.PHONY: all test study clean check-f0 check-trim check-trimsweep
 all: $(GDS) $(NETS) $(SPICE)
 
 # Stamped by touch, since pip leaves bru older than pyproject.toml when nothing changed.
@@ -70,12 +79,21 @@ build/gds/mirror_ntap.gds build/gds/mirror_ntap.nets.json build/spice/mirror_nta
 build/spice/ota.spice: $(SOURCES) Makefile $(BRU)
 	$(BRU) ota
 
-# The oscillator core: SPICE only until its layout exists; it copies the kit's standard cells that it uses.
-build/spice/wien.spice: $(SOURCES) $(wildcard brucell/blocks/*.py) Makefile $(BRU)
+# The oscillator: fsel, wien_core and wien, SPICE only until their layout exists; each copies the kit's standard
+# cells that it uses.
+$(BLOCK) &: $(SOURCES) $(wildcard brucell/blocks/*.py) Makefile $(BRU)
 	$(BRU) block wien --ratio 10 --n 3 --trim 4
 
-# The own check behind the fault trim_switch_open: the trim sweep at tt, each bit held to the row trim_lsb.
-check-trim: build/spice/wien.spice
+# The own checks behind the faults, at tt on the schematic (brucell/checks.py): f0 of the core at mid code against
+# f0_untrimmed, and each trim bit's capacitance in the selector against trim_lsb. check-trimsweep is the trim sweep
+# held to trim_lsb, the fault's check at a release (tools/trimcheck.py).
+check-f0: build/spice/wien_core.spice
+	$(VENV)/bin/python -m brucell.checks f0
+
+check-trim: build/spice/fsel.spice
+	$(VENV)/bin/python -m brucell.checks trim
+
+check-trimsweep: build/spice/wien_core.spice
 	$(VENV)/bin/python tools/trimcheck.py
 
 # Only a last line of SIGNOFF PASS is signed off. OPEN (all that fails is pending) exits 0 and passes here.

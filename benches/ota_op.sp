@@ -24,11 +24,11 @@ foreach k 1 2 3 4
   let gds_in = gds_in + @m.xdut.xota_pair.xda_{$k}.msky130_fd_pr__nfet_01v8[gds]
   let cgg_in = cgg_in + @m.xdut.xota_pair.xda_{$k}.msky130_fd_pr__nfet_01v8[cgg]
 end
-* top source, side B: 24 fingers
+* top source, side B: 6 fingers
 let id_top = 0
 let gm_top = 0
 let gds_top = 0
-foreach k 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24
+foreach k 1 2 3 4 5 6
   let id_top = id_top + @m.xdut.xota_top.xdb_{$k}.msky130_fd_pr__pfet_01v8[id]
   let gm_top = gm_top + @m.xdut.xota_top.xdb_{$k}.msky130_fd_pr__pfet_01v8[gm]
   let gds_top = gds_top + @m.xdut.xota_top.xdb_{$k}.msky130_fd_pr__pfet_01v8[gds]

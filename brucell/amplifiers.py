@@ -3,23 +3,26 @@ from .errors import BadArgument
 
 # Subcells drawn by the primitives, each with the primitive's own keywords
 PRIMITIVES = {
-    "pair": ("pair", "n", {"dev": "nfet_01v8", "w": 4, "l": 1, "fingers": 4, "pattern": "ABBABAAB", "dummies": 2}),
-    "load": ("pair", "n", {"dev": "nfet_01v8", "w": 1, "l": 2, "fingers": 4, "pattern": "ABBABAAB", "dummies": 2}),
-    "top": ("pair", "p", {"dev": "pfet_01v8", "w": 1, "l": 4, "fingers": 24, "pattern": "ABBABAAB", "dummies": 2}),
-    "pbias": ("mirror", "p", {"dev": "pfet_01v8", "ratio": "1:1:1", "w": 1, "l": 4, "fingers": 4, "dummies": 5}),
-    "nbias": ("mirror", "n", {"dev": "nfet_01v8", "ratio": "1:8:1", "w": 1, "l": 2, "fingers": 4, "dummies": 5}),
+    "pair": ("pair", "n", {"dev": "nfet_01v8", "w": 4, "l": 1, "fingers": 4, "pattern": "ABBABAAB", "dummies": 1}),
+    "load": ("pair", "n", {"dev": "nfet_01v8", "w": 1, "l": 2, "fingers": 4, "pattern": "ABBABAAB", "dummies": 0}),
+    "top": ("pair", "p", {"dev": "pfet_01v8", "w": 4, "l": 4, "fingers": 6, "pattern": "ABBAABBABAAB", "dummies": 1}),
+    "pbias": ("mirror", "p", {"dev": "pfet_01v8", "ratio": "1:1", "w": 4, "l": 4, "fingers": 1, "pattern": "AB",
+                              "dummies": 1}),
+    "nbias": ("mirror", "n", {"dev": "nfet_01v8", "ratio": "1:8:1", "w": 2, "l": 2, "fingers": 2,
+                              "pattern": "BBBBACBBBB", "dummies": 0}),
 }
 
-# Lone devices: the cascodes and the two cascode-bias diodes
+# Lone devices: the cascodes, the two cascode-bias diodes and the feed of VCN
 LONE = {
     "casp": ("p", {"dev": "pfet_01v8", "w": 4, "l": 1}),
     "casn": ("n", {"dev": "nfet_01v8", "w": 4, "l": 1}),
     "vcp": ("p", {"dev": "pfet_01v8", "w": 0.42, "l": 6}),
     "vcn": ("n", {"dev": "nfet_01v8", "w": 0.42, "l": 10}),
+    "feed": ("p", {"dev": "pfet_01v8", "w": 4, "l": 4}),
 }
 
 # parts of each mirror's ratio: the input and its outputs, as the template wires them
-RATIO_PARTS = {"pbias": 3, "nbias": 3}
+RATIO_PARTS = {"pbias": 2, "nbias": 3}
 ROLES = {**{role: keys for role, (_, _, keys) in PRIMITIVES.items()}, **{role: keys for role, (_, keys) in LONE.items()}}
 
 

@@ -78,6 +78,8 @@ def outputs(out, name):
 def read(out, name, keyword):
     """A cell that bru built into out, read back from its three files; keyword names the option in a refusal."""
     files = outputs(out, inputs.name(keyword, name))
+    if files.spice.is_file() and not files.gds.is_file():
+        raise BadArgument(keyword, f"{name} has a schematic ({files.spice}) but no layout yet: {files.gds} is missing")
     for path in files:
         if not path.is_file():
             raise BadArgument(keyword, f"no cell {name} is built: {path} is missing")

@@ -25,8 +25,9 @@ ports:
 OTA_ROLES = """\
 roles and their defaults (--set ROLE.KEY=VALUE replaces one):
 """ + "\n".join(f"  {role:<6}  " + ", ".join(f"{k}={v}" for k, v in keys.items()) for role, keys in amplifiers.ROLES.items()) + """
-  pair, load, top: the primitive pair; pbias, nbias (3 parts each): the primitive mirror;
-  casp, casn: the cascodes; vcp, vcn: the cascode-bias diodes
+  pair, load, top: the primitive pair; pbias (2 parts: the IBIAS diode and the feed of VBN),
+  nbias (3 parts: VBN's diode, the tail and the sink of VCP): the primitive mirror;
+  casp, casn: the cascodes; vcp, vcn: the cascode-bias diodes; feed: the feed of VCN
 
 ports: INP INN OUT VDD VSS IBIAS
 
@@ -69,14 +70,18 @@ placement: every pair of slots mirrored through the centre holds one group, so e
 
 
 BLOCK_PORTS = """\
-ports of wien:
+cells: fsel (both integrators, their switches and the trim bank), wien_core (fsel, the gain stage, the
+  loop input branch, the clock, the bias and VCM) and wien (wien_core; the amplitude loop comes later);
+  for another --name, NAME_fsel, NAME_core and NAME
+ports of wien and wien_core:
   VDD VSS          supplies, 1.8 V
   CLK              the 100 kHz clock; phase 1 while it is high
   IBIAS            1 uA into the block from the platform's reference
   TRIM0 .. TRIMk   the trim code, TRIM0 its least bit (code 8 of 4 bits is mid)
   VOUT             the output, held through both phases
 
-file written: OUT/../spice/NAME.spice   the block's schematic, with the kit cells it uses; no layout yet"""
+files written: OUT/../spice/CELL.spice for each cell, each with the subcircuits and kit cells it uses;
+  no layout yet"""
 
 
 class Parser(argparse.ArgumentParser):
@@ -114,7 +119,8 @@ def parser():
                                  formatter_class=Help, epilog=MIRROR_PORTS + "\n" + FILES)
     mirror.add_argument("--dev", default="pfet_01v8", help="device: nfet_01v8 or pfet_01v8")
     mirror.add_argument("--ratio", default="1:2:2", help="units of the input and of each output, as 1:2:2")
-    mirror.add_argument("--pattern", default="common-centroid", help="common-centroid")
+    mirror.add_argument("--pattern", default="common-centroid",
+                        help="common-centroid, or the row in units, one letter a unit (A the input): BBBBACBBBB")
     mirror.add_argument("--w", default="2", help="width of each finger, um")
     mirror.add_argument("--l", default="2", help="gate length, um")
     mirror.add_argument("--fingers", default="2", help=f"fingers of each unit, so that every device has an even count; {ROW}")
@@ -200,8 +206,8 @@ def main(argv=None):
         if command == "block":
             which = arguments.pop("block")
             cells.outputs(out, arguments.get("name", which))
-            spice = blocks.block(which, **arguments).write(out)
-            print(f"bru block: wrote {spice}")
+            written = blocks.block(which, **arguments).write(out)
+            print(f"bru block: wrote {', '.join(map(str, written))}")
             return 0
         if command == "caparray":
             cells.outputs(out, arguments["name"])

@@ -162,9 +162,11 @@ def mos_row(d, dev, w, l, items, top_nets, gate_nets, rail_net, rail_up, diode=N
         if net in rail_up:
             d.rect("met1.drawing", c - STRIPE // 2, rail_bottom, c + STRIPE // 2, rail_top, net)
         elif net == diode:
+            # to the gate pads of the diode's own fingers beside it; a dummy's pad beside it is on another net
+            own = [tech.snap(g1 + L // 2) for item, g1, g2 in gates
+                   if (g2 == x1 or g1 == x2) and item.device != DUMMY and item.net == diode]
             d.rect("li1.drawing", c - HALF_LICON, pad_hi, c + HALF_LICON, li_lo, net)
-            d.rect("li1.drawing", tech.snap(x1 - L + L // 2) - HALF_LICON, pad_lo, tech.snap(x2 + L // 2) + HALF_LICON,
-                   pad_hi, net)
+            d.rect("li1.drawing", min(own + [c]) - HALF_LICON, pad_lo, max(own + [c]) + HALF_LICON, pad_hi, net)
         else:
             yt = top_y[net]
             d.rect("met1.drawing", c - STRIPE // 2, stripe_lo, c + STRIPE // 2,

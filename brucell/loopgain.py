@@ -6,12 +6,12 @@ from pathlib import Path
 
 import numpy as np
 
-from . import freq, measure, trim
+from . import bench, measure, osc, trim
 from .errors import BadArgument
 
 T = trim.PERIOD
 RATIOS = (0.96, 0.98, 1.00, 1.02, 1.04)
-AMPLITUDE = freq.AMPLITUDE / 3          # O2's peak on the orbit, V
+AMPLITUDE = osc.AMPLITUDE / 3           # O2's peak on the orbit, V
 FIRST_SETTLE = 2.5                       # periods before the first fit: the start is the orbit at w0
 SETTLE = 1.5                             # periods after each step of frequency
 FIT = 1.0                                # periods fitted
@@ -77,8 +77,8 @@ def _subcircuits(text):
     return found
 
 
-def open_loop(text, cell="wien"):
-    """The block's top with the loop broken at stage A's input, as the subcircuit CELL_open.
+def open_loop(text, cell="wien_core"):
+    """The core with the loop broken at stage A's input, as the subcircuit CELL_open.
 
     Stage A's input becomes the port LGIN; a copy of stage A stays on O2, so the selector sees the load it has
     in closed loop, and its OTA takes its bias from the port IBL. VCM comes out as a port.
@@ -139,23 +139,16 @@ def drive(f0_hz, rows, amplitude=AMPLITUDE):
     return points, np.array(values)
 
 
-def deck(header, netlist, vdd, f0_hz, rows, cell="wien", code=trim.MID, bits=4):
-    vdd = float(vdd)
-    vcm = vdd / 2
+def deck(header, netlist, vdd, f0_hz, rows, cell="wien_core", code=trim.MID):
+    vcm = float(vdd) / 2
     open_text = open_loop(Path(netlist).read_text(), cell)
     points, _ = drive(f0_hz, rows)
     pwl = " ".join(f"{t:.9g} {v:.9g}" for t, v in points)
     lines = [f"loopgain: the loop of {cell} broken at stage A's input, driven with a held sine",
              f".include {header}", f".include {netlist}", *open_text.splitlines(),
-             ".option rshunt=1e15 xmu=0.3",
-             f"vdd vdd 0 {vdd:g}", "vss vss 0 0",
-             f"vclk clk 0 pulse(0 {vdd:g} 0 100p 100p {T / 2 - 100e-12:.6g} {T:g})",
-             "ibias vdd ibias 1u", "iload ibl 0 0.25u"]
-    for k in range(bits):
-        lines.append(f"vtrim{k} trim{k} 0 {vdd if (code >> k) & 1 else 0:g}")
-    ports = " ".join(f"trim{k}" for k in range(bits))
-    lines += [f"xdut vdd vss clk ibias {ports} vout lgin vcm ibl {cell}_open",
-              f"vsig sig 0 pwl({pwl})", "elg lgin vcm sig 0 1"]
+             *bench.sources(vdd, code), "iload ibl 0 0.25u",
+             bench.instance(f"{cell}_open", more=("lgin", "vcm", "ibl")),
+             f"vsig sig 0 pwl({pwl})", "elg lgin vcm sig 0 1"]
     state = {"xdut.o1": 0.0, "xdut.o2": AMPLITUDE, "xdut.oa": -3 * AMPLITUDE, "xdut.oal": -3 * AMPLITUDE,
              "vout": 3 * AMPLITUDE}
     lines.append(".ic " + " ".join(f"v({net})={vcm + value:.6g}" for net, value in state.items()))
@@ -193,7 +186,7 @@ def run(simulator, f0_hz, rows):
     total = sum(settle + fit for _, settle, fit in rows)
     simulator.run_until(total * T, f"tran 1u {total * T + 2 * T:.9g} 0 1u")
     time = simulator.vector("time")
-    at = freq.READS["phase2"]
+    at = osc.READS["phase2"]
     o2 = measure.held(time, simulator.vector("xdut.o2"), T, at)
     source = measure.held(time, simulator.vector("lgin"), T, at)
     if o2.size < total or source.size < total:
@@ -210,19 +203,13 @@ def run(simulator, f0_hz, rows):
     return Result(f0_hz, points, 1000 * total * T, clock_time.process_time() - started, notes)
 
 
-def main(environment, out):
+def main(environment, out, cell="wien_core"):
     """The command bench as signoff runs it: reads its SIGNOFF_ variables and prints 'name = number' lines."""
-    freq.require(environment)
-    cap = environment["SIGNOFF_CAP"]
-    if cap not in freq.CAP_CORNER:
-        raise BadArgument("cap", f"{cap!r} is not a capacitor corner ({', '.join(freq.CAP_CORNER)})")
-    f0 = trim.law(trim.MID, freq.CAP_CORNER[cap])
+    bench.require(environment)
+    f0 = trim.law(trim.MID, bench.cap_corner(environment["SIGNOFF_CAP"]))
     rows = schedule(f0)
-    simulator = freq.start(environment, deck(environment["SIGNOFF_HEADER"], environment["SIGNOFF_NETLIST"],
-                                             environment["SIGNOFF_VDD"], f0, rows))
+    simulator = bench.start(environment, deck(environment["SIGNOFF_HEADER"], environment["SIGNOFF_NETLIST"],
+                                              environment["SIGNOFF_VDD"], f0, rows, cell))
     result = run(simulator, f0, rows)
-    for note in result.notes:
-        out.write(f"note: {note}\n")
-    for name, value in result.figures():
-        out.write(f"{name} = {value:.9g}\n")
+    bench.report(result, out)
     return result

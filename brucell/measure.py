@@ -19,6 +19,13 @@ ZERO_PADDING = 16
 # Nyquist limits give way by one part in a million to let a record sitting on a limit pass.
 SLACK = 1e-6
 
+# A short record under 2 mV from max to min, twice DEAD_FLOOR_V, is a dead oscillator. A
+# one-step residual over 1 % of half the swing is no sine: a third harmonic at -20 dBc leaves
+# about 0.6 %, while a square wave or noise leaves over 30 %.
+SHORT_LEAST_SAMPLES = 20
+DEAD_SWING_V = 2 * DEAD_FLOOR_V
+SHORT_RESIDUAL = 0.01    # one-step residual rms over half the swing
+
 
 @dataclass(frozen=True)
 class Sine:
@@ -33,6 +40,20 @@ class Sine:
     samples: int
     residual_rms_v: float    # after DC, fundamental and harmonics
     dead: bool
+
+
+@dataclass(frozen=True)
+class Prediction:
+    """f0 of a short record of held values by second-order linear prediction."""
+    f0_hz: float
+    growth: float            # envelope ratio a clock, r
+    residual_rms_v: float    # of the one-step prediction
+    samples: int
+
+
+class DeadOscillator(BadArgument):
+    """A record with no swing. The oscillator is dead, so the caller reports failing figures."""
+    dead = True
 
 
 # INPUT CHECKS
@@ -264,6 +285,57 @@ def sine_fit(values, clock, harmonics=10, periods=None):
                 harmonics_dbc=tuple(float(level) for level in 20 * np.log10(relative)),
                 periods=float(values.size * omega / (2 * np.pi)), samples=values.size,
                 residual_rms_v=float(np.sqrt(np.mean(residual ** 2))), dead=False)
+
+
+# SHORT WINDOW
+
+def short_f0(values, clock, low_hz, high_hz):
+    """f0 of a few tens of held values, one a clock, by second-order linear prediction with a DC term.
+
+    v[k+1] = a1 v[k] + a2 v[k-1] + c is fitted by least squares over the record, and then
+    r = sqrt(-a2), cos(theta) = a1 / (2 r) and f0 = theta / (2 pi clock). A record with no swing
+    raises DeadOscillator. Everything else that is no sine of f0 between low_hz and high_hz
+    raises BadArgument. Note that harmonics pull f0 hard over less than a period: at 1.6 kHz a
+    third harmonic at -40 dBc moves it by up to 7 % over 32 samples and 0.3 % over one period.
+    """
+    values = _waveform("values", values)
+    clock = _positive("clock", clock)
+    low_hz = _positive("low_hz", low_hz)
+    high_hz = _positive("high_hz", high_hz)
+    if high_hz <= low_hz:
+        raise BadArgument("high_hz", f"{high_hz:.6g} Hz must be above low_hz, {low_hz:.6g} Hz")
+    if high_hz >= 0.5 / clock:
+        raise BadArgument("high_hz", f"{high_hz:.6g} Hz is at or above the Nyquist frequency {0.5 / clock:.6g} Hz")
+    if values.size < SHORT_LEAST_SAMPLES:
+        raise BadArgument("values", f"has {values.size} samples; a short fit needs at least {SHORT_LEAST_SAMPLES}")
+    swing = float(np.ptp(values))
+    if swing < DEAD_SWING_V:
+        raise DeadOscillator("values", f"swings {1e3 * swing:.4g} mV, under {1e3 * DEAD_SWING_V:g} mV: "
+                                       f"the oscillator is dead")
+
+    # fit on the record centred and scaled to its swing
+    scaled = (values - values.mean()) / swing
+    model = np.column_stack([scaled[1:-1], scaled[:-2], np.ones(values.size - 2)])
+    solution = np.linalg.lstsq(model, scaled[2:], rcond=None)[0]
+    a1, a2 = solution[:2]
+    residual = swing * float(np.sqrt(np.mean((scaled[2:] - model @ solution) ** 2)))
+
+    # limits
+    share = residual / (swing / 2)
+    if share > SHORT_RESIDUAL:
+        raise BadArgument("values", f"leaves {residual:.3g} V rms, {100 * share:.3g} % of half the swing, "
+                                    f"over {100 * SHORT_RESIDUAL:g} %: the record is no sine")
+    if a2 >= 0:
+        raise BadArgument("values", f"has no oscillatory solution: a2 = {a2:.6g}, not below zero")
+    discriminant = -4 * a2 - a1 * a1         # (2 r sin(theta))^2
+    if discriminant <= 0:
+        raise BadArgument("values", f"has no oscillatory solution: cos(theta) = {a1 / (2 * np.sqrt(-a2)):.6g}, "
+                                    f"not between -1 and 1")
+    f0 = float(np.arctan2(np.sqrt(discriminant), a1) / (2 * np.pi * clock))
+    if not low_hz <= f0 <= high_hz:
+        raise BadArgument("values", f"f0 of {f0:.6g} Hz lies outside the band {low_hz:.6g} Hz to {high_hz:.6g} Hz")
+
+    return Prediction(f0_hz=f0, growth=float(np.sqrt(-a2)), residual_rms_v=residual, samples=values.size)
 
 
 def f0_error_pct(f0_hz, target_hz):

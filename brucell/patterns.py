@@ -64,6 +64,24 @@ def centroid_fingers(ratio, fingers):
     return "".join(letter * 2 for letter in row)
 
 
+def mirror_row(pattern, ratio, fingers):
+    """Finger letters of a mirror from its row in units: BBBBACBBBB at 2 fingers a unit for 1:8:1.
+
+    Each letter is one unit of fingers fingers, A the input and B, C, ... the outputs in order, so
+    a row that cannot stand in common centroid is given as drawn. Each device must get exactly its
+    units; the plan then turns the fingers, and a row whose drains come out unequal is refused.
+    """
+    letters = [chr(ord("A") + index) for index in range(len(ratio))]
+    if not pattern or set(pattern) - set(letters):
+        raise BadArgument("pattern", f"'{pattern}' may hold only the letters {''.join(letters)}, one a unit "
+                                     f"for the {len(ratio)} devices of {':'.join(map(str, ratio))}")
+    for letter, units in zip(letters, ratio):
+        if pattern.count(letter) != units:
+            raise BadArgument("pattern", f"'{pattern}' gives {letter} {pattern.count(letter)} units, "
+                                         f"not the {units} of the ratio {':'.join(map(str, ratio))}")
+    return "".join(letter * fingers for letter in pattern)
+
+
 @dataclass
 class Region:
     """A source/drain diffusion between gates, on one net."""

@@ -6,6 +6,7 @@ from .errors import BadArgument, option
 ROW_MAX_UM = 1000           # dummies included
 COUNT_MAX = 2000            # a first bound on fingers and dummies, before the row's length is known
 MIRROR_DUMMIES = 5
+CENTROID = ("common-centroid", "cc")
 
 
 def pair(dev="nfet_01v8", w=4, l=1, fingers=4, pattern="ABBA", dummies=1, name="pair"):
@@ -44,13 +45,14 @@ def mirror(dev="pfet_01v8", ratio="1:2:2", pattern="common-centroid", w=2, l=2, 
     """A current mirror: IN (diode: drain and every gate), OUT1, OUT2, ... on a common source S, body B.
 
     ratio counts units of each device, the first the input; each unit is fingers fingers
-    of w by l um. The fingers stand in one row in common centroid, in couples that share
-    a drain; dummies at each end have gate and both diffusions on S. The cell is returned
+    of w by l um. The fingers stand in one row, in common centroid in couples that share a
+    drain, or in the order of pattern, one letter a unit (A the input, B the first output).
+    Dummies at each end have gate and both diffusions on S. The cell is returned
     in memory; Cell.write puts it on disk.
     """
     kind, w, l = _device(dev, w, l)
     units = inputs.ratio("ratio", ratio)
-    inputs.text("pattern", pattern, choices=("common-centroid", "cc"))
+    pattern = inputs.text("pattern", pattern)
     fingers = inputs.count("fingers", fingers, 1, COUNT_MAX)
     dummies = inputs.count("dummies", dummies, 0, COUNT_MAX)
     name = inputs.name("name", name)
@@ -58,7 +60,10 @@ def mirror(dev="pfet_01v8", ratio="1:2:2", pattern="common-centroid", w=2, l=2, 
     least = {"ratio": [1, 1], "fingers": 1, "dummies": 0}
     _row_length(_mirror_fingers, given, least, l)
 
-    letters = patterns.centroid_fingers(units, fingers)
+    if pattern in CENTROID:
+        letters = patterns.centroid_fingers(units, fingers)
+    else:
+        letters = patterns.mirror_row(pattern, units, fingers)
     outputs = [f"OUT{k}" for k in range(1, len(units))]
     drains = ["IN"] + outputs
     terminals = {chr(ord("A") + k): ("S", net) for k, net in enumerate(drains)}

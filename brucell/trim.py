@@ -95,16 +95,29 @@ def _measure(measure, code):
     return float(f0), ""
 
 
-def search(measure, target_hz=F_TARGET):
-    """Trim search of a bench: mid code, the predicted code, then neighbours on the side of the error.
+def _half_step(code, error, corner):
+    """Next code on the side that corrects the error, and half the law's relative f0 step to it."""
+    neighbour = code + 1 if error > 0 else code - 1
+    if neighbour not in CODES:
+        return None, 0.0
+    return neighbour, abs(law(neighbour, corner) / law(code, corner) - 1) / 2
 
-    The search stops on the first dead code and returns it, so a block that dies at any code it
-    visits fails. Of the codes measured, the one nearest to the target is kept, and on an exact tie
-    the lower code wins, whatever the order of measurement.
+
+def search(measure, target_hz=F_TARGET, corner="nom"):
+    """Trim search of a bench: mid code, the predicted code, then a neighbour only where needed.
+
+    The search stops at the predicted code (at mid code, with no second window, when that is the
+    prediction) if its error is within half the law's step at the capacitor corner toward the
+    code that corrects it. Otherwise that neighbour is measured, and the walk goes on while the
+    newest code is the nearest and still outside half a step, up to MEASUREMENTS codes. The search
+    stops on the first dead code and returns it, so a block that dies at any code it visits fails.
+    Of the codes measured, the one nearest to the target is kept, and on an exact tie the lower
+    code wins, whatever the order of measurement.
     """
     if not callable(measure):
         raise BadArgument("measure", f"must be a function of the trim code returning f0 in Hz, not {measure!r}")
     target_hz = _positive("target_hz", target_hz, "Hz")
+    _capacitors(corner)
     measured = {}
 
     def visit(code):
@@ -114,32 +127,31 @@ def search(measure, target_hz=F_TARGET):
             return Trim(code, 0.0, -100.0, tuple(measured.items()), fault)
         return None
 
+    def nearest():
+        return min(sorted(measured), key=lambda code: abs(measured[code] - target_hz))
+
     # mid code, then the prediction
     dead = visit(MID)
     if dead:
         return dead
-    guess = predict(measured[MID], MID, target_hz)
-    if guess not in measured:
-        dead = visit(guess)
+    candidate = predict(measured[MID], MID, target_hz, corner)
+    if candidate not in measured:
+        dead = visit(candidate)
         if dead:
             return dead
 
-    # walk one code at a time while the newest code is the best
-    def nearest():
-        return min(sorted(measured), key=lambda code: abs(measured[code] - target_hz))
-
-    best = nearest()
-    while len(measured) < MEASUREMENTS and measured[best] != target_hz:
-        step = 1 if measured[best] > target_hz else -1
-        neighbour = best + step
-        if neighbour not in CODES or neighbour in measured:
+    # neighbours while the newest is the nearest and still outside half a step
+    while len(measured) < MEASUREMENTS:
+        error = measured[candidate] / target_hz - 1
+        neighbour, half_step = _half_step(candidate, error, corner)
+        if neighbour is None or abs(error) <= half_step or neighbour in measured:
             break
         dead = visit(neighbour)
         if dead:
             return dead
         if nearest() != neighbour:
             break
-        best = neighbour
+        candidate = neighbour
 
     code = nearest()
     return Trim(code, measured[code], 100 * (measured[code] / target_hz - 1), tuple(measured.items()))

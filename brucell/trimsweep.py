@@ -2,7 +2,7 @@ import math
 import time as clock_time
 from dataclasses import dataclass, field
 
-from . import freq, measure, trim
+from . import bench, measure, osc, trim
 from .errors import BadArgument
 
 CODES = (8, 0, 1, 2, 4, 15)      # mid code, then each bit alone against code 0, then the top
@@ -26,7 +26,7 @@ class Sweep:
         lines.append(("bits_err_pct", worst_bit_error_pct(self.f0_hz, self.corner)))
         lines += [("range_high_pct", measure.f0_error_pct(self.f0_hz[0], trim.F_TARGET)),
                   ("range_low_pct", measure.f0_error_pct(self.f0_hz[15], trim.F_TARGET)),
-                  ("hold_step_mv", 1000 * max(freq.hold_step(w.reads) for w in self.windows))]
+                  ("hold_step_mv", 1000 * max(osc.hold_step(w.reads) for w in self.windows))]
         first, last = self.windows[0].sine, self.windows[-1].sine
         first_mv = 1000 * first.amplitude_v if first else 0.0
         last_mv = 1000 * last.amplitude_v if last else 0.0
@@ -80,20 +80,21 @@ def worst_bit_error_pct(f0_hz, corner="nom"):
 
 # RUN
 
-def run(simulator, vdd, cap="typ"):
+def run(simulator, vdd, cap="typ", nets="xdut."):
     """f0 at each code of CODES on one continuous run started on the orbit at mid code."""
     started = clock_time.process_time()
-    bench = freq.Bench(simulator, vdd, cap)
-    found = {code: bench.measure(code) for code in CODES}
-    return Sweep(found, bench.corner, bench.windows, 1000 * bench.now, clock_time.process_time() - started, bench.notes)
+    windows = osc.Bench(simulator, vdd, cap, nets)
+    found = {code: windows.measure(code) for code in CODES}
+    return Sweep(found, windows.corner, windows.windows, 1000 * windows.now, clock_time.process_time() - started,
+                 windows.notes)
 
 
-def main(environment, out):
+def main(environment, out, cell="wien_core"):
     """The command bench as signoff runs it: reads its SIGNOFF_ variables and prints 'name = number' lines."""
-    simulator = freq.start(environment)
-    sweep = run(simulator, environment["SIGNOFF_VDD"], environment["SIGNOFF_CAP"])
-    for note in sweep.notes:
-        out.write(f"note: {note}\n")
-    for name, value in sweep.figures():
-        out.write(f"{name} = {value:.9g}\n")
+    bench.require(environment)
+    netlist = environment["SIGNOFF_NETLIST"]
+    simulator = bench.start(environment, osc.deck(environment["SIGNOFF_HEADER"], netlist, environment["SIGNOFF_VDD"],
+                                                  cell=cell, title="trimsweep"))
+    sweep = run(simulator, environment["SIGNOFF_VDD"], environment["SIGNOFF_CAP"], bench.inner(netlist, cell))
+    bench.report(sweep, out)
     return sweep

@@ -48,9 +48,30 @@ def test_the_call_returns_the_schematic_in_memory(tmp_path, monkeypatch):
     assert ".subckt wien VDD VSS CLK IBIAS TRIM0 TRIM1 TRIM2 TRIM3 VOUT" in block.spice
 
 
-def test_bru_block_writes_the_schematic_alone(tmp_path, capsys):
+def test_bru_block_writes_the_three_schematics_alone(tmp_path, capsys):
     assert cli.main(["block", "wien", "--ratio", "10", "--n", "3", "--trim", "4", "-o", str(tmp_path / "gds")]) == 0
-    assert [str(p) for p in files(tmp_path)] == ["spice/wien.spice"]
+    assert [str(p) for p in files(tmp_path)] == ["spice/fsel.spice", "spice/wien.spice", "spice/wien_core.spice"]
+
+
+def test_each_cell_holds_what_it_uses_and_nothing_more(core):
+    assert list(core.cells) == ["fsel", "wien_core", "wien"]
+    fsel, middle, top = (subcircuits(core.cells[cell]) for cell in core.cells)
+    assert fsel["fsel"][0][:3] == ["O1", "O2", "S2"] and "wien_clock" not in fsel and "wien_stage_a" not in fsel
+    assert {"wien_first", "wien_second", "wien_ota", "sky130_fd_sc_hd__inv_1"} <= set(fsel)
+    assert "sky130_fd_sc_hd__nand2_1" not in fsel and "wien" not in middle
+    assert set(top) == set(middle) | {"wien"} and top["wien"][1] == [["XCORE", *top["wien"][0], "wien_core"]]
+    assert middle["wien_core"][0] == top["wien"][0] == core.ports
+
+
+def test_another_name_names_every_cell(tmp_path):
+    block = wien.wien(name="osc03")
+    assert list(block.cells) == ["osc03_fsel", "osc03_core", "osc03"]
+    assert ".subckt osc03_fsel O1" in block.cells["osc03_fsel"]
+
+
+def test_the_closure_refuses_a_cell_that_is_not_there():
+    with pytest.raises(brucell.BadArgument, match="no .subckt nokit"):
+        wien.closure(".subckt a X\n.ends a\n", "nokit")
 
 
 def test_the_help_says_the_layout_comes_later(capsys):
@@ -78,13 +99,14 @@ def test_bad_input_exits_2_naming_the_argument_with_nothing_written(tmp_path, ca
 
 def test_the_capacitors_are_the_studys(core):
     cells = subcircuits(core.spice)
+    assert units(cells["wien_loop"][1], "TL", "BL") == 1
     first = cells["wien_first"][1]
     assert units(first, "S", "OUT") == 10
     assert units(first, "TI", "BI") == 1 and units(first, "OUT", "VSS") == 1
     second = cells["wien_second"][1]
     assert units(second, "S", "OUT") == 5 and units(second, "S", "OUT", "4.39") == 2
     assert [units(second, "S", f"BT{k}", "4.39") for k in range(4)] == [1, 2, 4, 8]
-    assert units(second, "TD", "BD") == 3 and units(second, "TN", "BN") == 1 and units(second, "TL", "BL") == 1
+    assert units(second, "TD", "BD") == 3 and units(second, "TN", "BN") == 1 and units(second, "TL", "BL") == 0
     stage_a = cells["wien_stage_a"][1]
     assert [units(stage_a, *pair) for pair in (("S", "OUT"), ("S", "VIN"), ("TI", "BI"), ("TF", "BF"))] == [1, 3, 3, 1]
     stage_b = cells["wien_stage_b"][1]

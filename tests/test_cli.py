@@ -23,7 +23,16 @@ def test_bru_mirror_writes_its_three_files(tmp_path):
     assert [str(p) for p in files(tmp_path)] == ["build/gds/mirror.gds", "build/gds/mirror.nets.json", "build/spice/mirror.spice"]
 
 
+def test_bru_mirror_draws_a_row_given_letter_by_letter(tmp_path):
+    out = tmp_path / "gds"
+    assert cli.main(["mirror", "--dev", "nfet_01v8", "--ratio", "1:8:1", "--w", "2", "--fingers", "2", "--pattern",
+                     "BBBBACBBBB", "--dummies", "0", "--name", "tail", "-o", str(out)]) == 0
+    assert "row BBBBBBBBAACCBBBBBBBB" in (tmp_path / "spice" / "tail.spice").read_text()
+
+
 BAD = [
+    (["mirror", "--ratio", "1:8:1", "--pattern", "BBBACBBBB"], "--pattern"),
+    (["mirror", "--ratio", "1:1:1", "--fingers", "1", "--pattern", "BAC", "--dummies", "1"], "--ratio"),
     (["pair", "--dev", "nokit"], "--dev"),
     (["mirror", "--dev", "nokit"], "--dev"),
     (["pair", "--w", "0.415"], "--w"),           # just under the kit's 0.42 um

@@ -219,6 +219,16 @@ def test_a_bad_argument_is_named_and_nothing_is_written(tmp_path, capsys, argv, 
     assert files(tmp_path) == before
 
 
+def test_a_ring_around_a_cell_with_a_schematic_alone_says_it_has_no_layout(tmp_path, capsys):
+    out = tmp_path / "build" / "gds"
+    assert cli.main(["block", "wien", "-o", str(out)]) == 0
+    capsys.readouterr()
+    assert cli.main(["guard", "--around", "fsel", "--kind", "ptap", "-o", str(out)]) == 2
+    said = capsys.readouterr().err
+    assert "fsel has a schematic" in said and "no layout yet" in said
+    assert not (out / "fsel_ptap.gds").exists()
+
+
 def test_guard_needs_around(capsys):
     with pytest.raises(SystemExit) as stop:
         cli.main(["guard", "--kind", "ptap"])

@@ -189,3 +189,30 @@ def test_the_finger_pitch_takes_the_largest_need(l_um, ruling):
         assert heads > contacts and sd == devices.up(heads)
     else:                            # a long gate: the contacts beside it do
         assert contacts > heads and sd == devices.up(contacts)
+
+
+# NETS APART ON LOCAL INTERCONNECT
+
+def li_by_net(cell):
+    import klayout.db as db
+    found = {}
+    for shape in cell.drawing.record:
+        if shape["layer"] == "li1.drawing":
+            (x1, y1), _, (x2, y2), _ = shape["points"]
+            box = db.Box(round(x1 / tech.DBU), round(y1 / tech.DBU), round(x2 / tech.DBU), round(y2 / tech.DBU))
+            found.setdefault(shape["net"], db.Region()).insert(box)
+    return found
+
+
+@pytest.mark.parametrize("keywords", [
+    {"dev": "pfet_01v8", "ratio": "1:1", "w": 4, "l": 4, "fingers": 1, "pattern": "AB", "dummies": 1},
+    {"dev": "nfet_01v8", "ratio": "1:8:1", "w": 2, "l": 2, "fingers": 2, "pattern": "BBBBACBBBB", "dummies": 0},
+    {"dev": "pfet_01v8", "ratio": "1:2:2"},
+])
+def test_no_two_nets_touch_on_local_interconnect(keywords):
+    # a diode's drain beside a dummy once reached the dummy's gate pad on li, which shorted IN to S
+    nets = li_by_net(prims.mirror(**keywords))
+    names = sorted(nets)
+    for k, first in enumerate(names):
+        for second in names[k + 1:]:
+            assert nets[first].interacting(nets[second]).is_empty(), (first, second)

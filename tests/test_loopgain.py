@@ -6,25 +6,25 @@ import pytest
 
 from brucell import loopgain, trim
 from brucell.errors import BadArgument
-from test_freq import CASES, bench
+from test_osc import CASES, bench
 
 ROOT = Path(__file__).resolve().parent.parent
-WIEN = ROOT / "build" / "spice" / "wien.spice"
+CORE = ROOT / "build" / "spice" / "wien_core.spice"
 
 
 # BROKEN LOOP
 
 def test_the_break_moves_stage_as_input_and_keeps_a_copy_on_o2():
-    if not WIEN.is_file():
-        pytest.fail(f"{WIEN} is missing: run make first")
-    text = loopgain.open_loop(WIEN.read_text())
+    if not CORE.is_file():
+        pytest.fail(f"{CORE} is missing: run make first")
+    text = loopgain.open_loop(CORE.read_text())
     lines = text.splitlines()
-    assert lines[0].split()[1] == "wien_open" and lines[0].split()[-3:] == ["LGIN", "VCM", "IBL"]
+    assert lines[0].split()[1] == "wien_core_open" and lines[0].split()[-3:] == ["LGIN", "VCM", "IBL"]
     broken = [line.split() for line in lines if line.split()[0] == "XSTAGEA"][0]
     load = [line.split() for line in lines if line.split()[0] == "XSTAGEAL"][0]
     assert broken[1] == "LGIN" and load[1] == "O2"
     assert load[2] == "OAL" and "IBL" in load and "IB3" in broken
-    assert [line for line in lines if line.startswith("XSECOND")][0].split()[3] == "O2"
+    assert [line for line in lines if line.startswith("XFSEL")][0].split()[2] == "O2"
 
 
 @pytest.mark.parametrize("spoil, says", [
@@ -37,7 +37,7 @@ def test_the_break_moves_stage_as_input_and_keeps_a_copy_on_o2():
 def test_a_netlist_the_break_cannot_read_is_refused(spoil, says):
     text = spoil((CASES / "wien_delay.spice").read_text())
     with pytest.raises(BadArgument, match=says):
-        loopgain.open_loop(text)
+        loopgain.open_loop(text, "wien")
 
 
 # DRIVE AND READING
@@ -94,7 +94,7 @@ def test_no_response_reads_no_phase_and_no_drive_fails():
 # THE BENCH ON A STAND-IN
 
 def test_the_bench_reads_a_one_clock_delay_as_the_hand_figure():
-    figures = bench(CASES / "wien_delay.spice", name="loopgain")
+    figures = bench(CASES / "wien_delay.spice", name="loopgain", cell="wien")
     f0 = trim.law(trim.MID)
     for ratio in loopgain.RATIOS:
         label = f"r{round(ratio * 100):03d}"

@@ -3,7 +3,7 @@ import pytest
 
 from brucell import measure
 from brucell.errors import BadArgument
-from brucell.measure import f0_error_pct, held, sine_fit
+from brucell.measure import DeadOscillator, f0_error_pct, held, short_f0, sine_fit
 
 CLOCK = 10e-6
 F0 = 0.1 / (2 * np.pi * CLOCK)    # w0T = 0.1, 1591.55 Hz
@@ -325,3 +325,188 @@ def test_f0_error_in_percent():
 def test_f0_error_refuses_garbled_figures(f0, target, match):
     with pytest.raises(BadArgument, match=match):
         f0_error_pct(f0, target)
+
+
+# SHORT WINDOW
+
+LOW = 1000.0
+HIGH = 2500.0
+SHORT = 40                  # held values of a short fit, 0.64 of a period at 1.6 kHz
+SHORT_TOLERANCE = 1e-9      # relative f0 of an exact sine, where rounding leaves about 1e-12
+RESIDUAL_PATTERN = np.random.default_rng(1).normal(0.0, 1.0, SHORT)
+
+
+def envelope(count, ratio, f0=F0, offset=VCM):
+    """Held levels of a sine whose peak is multiplied by ratio each clock."""
+    k = np.arange(count)
+    return offset + PEAK * ratio ** k * np.cos(2 * np.pi * f0 * CLOCK * k + 0.3)
+
+
+def worst_pull(count):
+    """Largest relative f0 error over a grid of phases, with a third harmonic at -40 dBc."""
+    angle = 2 * np.pi * F0 * CLOCK * np.arange(count)
+    errors = []
+    for phase in np.linspace(0, 2 * np.pi, 13):
+        for third in np.linspace(0, 2 * np.pi, 13):
+            volts = VCM + PEAK * np.cos(angle + phase) + 0.01 * PEAK * np.cos(3 * (angle + phase) + third)
+            errors.append(abs(short_f0(volts, CLOCK, LOW, HIGH).f0_hz / F0 - 1))
+    return max(errors)
+
+
+def test_short_hand_check_of_one_period():
+    # 64 samples a period: a1 = 2 cos(2 pi / 64) = 1.990369, a2 = -1, so r = 1,
+    # cos(theta) = 0.995185, theta = 0.0981748 and f0 = 1 / (64 x 10 us) = 1562.5 Hz
+    volts = VCM + PEAK * np.cos(2 * np.pi * np.arange(64) / 64)
+    fit = short_f0(volts, CLOCK, LOW, HIGH)
+    assert fit.f0_hz == pytest.approx(1562.5, rel=SHORT_TOLERANCE)
+    assert fit.growth == pytest.approx(1.0, abs=1e-12)
+    assert fit.residual_rms_v < 1e-12
+    assert fit.samples == 64
+
+
+@pytest.mark.parametrize("f0", [F0, 1001.0, 2499.0])
+def test_short_f0_of_staircases(f0):
+    # F0 = 0.1 / (2 pi 10 us) = 1591.549 Hz, and 1001 Hz and 2499 Hz stand 1 Hz inside the band
+    fit = short_f0(end_of_hold(levels(SHORT, f0=f0)), CLOCK, LOW, HIGH)
+    assert fit.f0_hz == pytest.approx(f0, rel=SHORT_TOLERANCE)
+    assert fit.growth == pytest.approx(1.0, abs=1e-9)
+    assert fit.samples == SHORT
+
+
+@pytest.mark.parametrize("ratio", [1.01, 0.99])
+def test_short_f0_of_a_growing_and_a_decaying_sine(ratio):
+    # the envelope r^k gives a2 = -r^2 exactly, so growth reads r
+    fit = short_f0(end_of_hold(envelope(SHORT, ratio)), CLOCK, LOW, HIGH)
+    assert fit.f0_hz == pytest.approx(F0, rel=SHORT_TOLERANCE)
+    assert fit.growth == pytest.approx(ratio, rel=1e-9)
+
+
+@pytest.mark.parametrize("offset", [0.0, 0.3, 1.5, -0.4])
+def test_short_f0_ignores_a_dc_offset(offset):
+    fit = short_f0(envelope(SHORT, 1.0, offset=offset), CLOCK, LOW, HIGH)
+    assert fit.f0_hz == pytest.approx(F0, rel=SHORT_TOLERANCE)
+
+
+@pytest.mark.parametrize("f0, accepted", [(LOW * (1 + 1e-6), True), (LOW * (1 - 1e-6), False),
+                                          (HIGH * (1 - 1e-6), True), (HIGH * (1 + 1e-6), False)])
+def test_short_f0_just_inside_and_outside_the_band(f0, accepted):
+    volts = levels(SHORT, f0=f0)
+    if accepted:
+        assert short_f0(volts, CLOCK, LOW, HIGH).f0_hz == pytest.approx(f0, rel=SHORT_TOLERANCE)
+    else:
+        with pytest.raises(BadArgument, match="values: f0 of .* Hz lies outside the band 1000 Hz to 2500 Hz"):
+            short_f0(volts, CLOCK, LOW, HIGH)
+
+
+@pytest.mark.parametrize("volts", [
+    VCM + PEAK * np.sign(np.cos(2 * np.pi * np.arange(SHORT) / 63 + 0.3)),      # square wave, 31 %
+    VCM + 0.05 * np.random.default_rng(1).normal(0.0, 1.0, SHORT),              # noise, 41 %
+    VCM + 0.05 * np.random.default_rng(2).normal(0.0, 1.0, SHORT),
+])
+def test_a_square_wave_or_noise_is_no_sine(volts):
+    with pytest.raises(BadArgument, match="values: leaves .* V rms, .* % of half the swing, over 1 %") as error:
+        short_f0(volts, CLOCK, LOW, HIGH)
+    assert not isinstance(error.value, DeadOscillator)
+    assert not getattr(error.value, "dead", False)
+
+
+@pytest.mark.parametrize("scale, accepted", [(0.929e-3, True), (0.947e-3, False)])
+def test_the_residual_limit(scale, accepted):
+    # Noise of 0.938 mV rms on the sine leaves a residual of 1.000 % of half the swing.
+    volts = levels(SHORT) + scale * RESIDUAL_PATTERN
+    if accepted:
+        fit = short_f0(volts, CLOCK, 100.0, 10e3)
+        assert 0.0098 < fit.residual_rms_v / (np.ptp(volts) / 2) < 0.01
+    else:
+        with pytest.raises(BadArgument, match=r"values: leaves .* 1\.01 % of half the swing, over 1 %"):
+            short_f0(volts, CLOCK, 100.0, 10e3)
+
+
+@pytest.mark.parametrize("second, match", [
+    (-0.1 * 0.8 ** np.arange(SHORT), r"cos\(theta\) = 1\.00369, not between -1 and 1"),    # roots 0.95 and 0.8
+    (0.05 * (-0.5) ** np.arange(SHORT), "a2 = 0.475, not below zero"),                       # roots 0.95 and -0.5
+])
+def test_a_record_with_no_oscillatory_solution_is_refused(second, match):
+    # Two decays fit exactly with a1 = 0.95 + root and a2 = -0.95 x root. With 0.8,
+    # cos(theta) = 1.75 / (2 sqrt(0.76)) = 1.00369; with -0.5, a2 = +0.475.
+    volts = VCM + 0.2 * 0.95 ** np.arange(SHORT) + second
+    with pytest.raises(BadArgument, match=f"values: has no oscillatory solution: {match}"):
+        short_f0(volts, CLOCK, LOW, HIGH)
+
+
+@pytest.mark.parametrize("count, accepted", [(19, False), (20, True)])
+def test_twenty_samples_are_needed(count, accepted):
+    volts = levels(count)
+    if accepted:
+        assert short_f0(volts, CLOCK, LOW, HIGH).f0_hz == pytest.approx(F0, rel=SHORT_TOLERANCE)
+    else:
+        with pytest.raises(BadArgument, match="values: has 19 samples; a short fit needs at least 20"):
+            short_f0(volts, CLOCK, LOW, HIGH)
+
+
+def test_a_flat_record_is_a_dead_oscillator():
+    with pytest.raises(DeadOscillator, match="values: swings 0 mV, under 2 mV: the oscillator is dead") as error:
+        short_f0(np.full(SHORT, VCM), CLOCK, LOW, HIGH)
+    assert isinstance(error.value, BadArgument)
+    assert error.value.dead is True
+
+
+@pytest.mark.parametrize("peak, dead", [(0.999e-3, True), (1.001e-3, False)])
+def test_the_dead_swing(peak, dead):
+    # 64 samples a period from phase 0 reach both peaks, so the swing is twice the peak
+    volts = VCM + peak * np.cos(2 * np.pi * np.arange(64) / 64)
+    if dead:
+        with pytest.raises(DeadOscillator, match="swings 1.998 mV, under 2 mV"):
+            short_f0(volts, CLOCK, LOW, HIGH)
+    else:
+        assert short_f0(volts, CLOCK, LOW, HIGH).f0_hz == pytest.approx(1562.5, rel=SHORT_TOLERANCE)
+
+
+@pytest.mark.parametrize("values, clock, low, high, match", [
+    (np.r_[levels(SHORT - 1), np.nan], CLOCK, LOW, HIGH, "values: sample 39 is nan"),
+    (np.r_[levels(SHORT - 1), -np.inf], CLOCK, LOW, HIGH, "values: sample 39 is -inf"),
+    (["0.9"] * SHORT, CLOCK, LOW, HIGH, "values: holds <U3 values, not numbers"),
+    ([True, False] * 20, CLOCK, LOW, HIGH, "values: holds bool values, not numbers"),
+    (None, CLOCK, LOW, HIGH, "values: holds object values"),
+    ([], CLOCK, LOW, HIGH, "values: is empty"),
+    (levels(SHORT).reshape(2, -1), CLOCK, LOW, HIGH, "values: must be one-dimensional"),
+    (levels(SHORT), 0.0, LOW, HIGH, "clock: 0 must be above zero"),
+    (levels(SHORT), "10u", LOW, HIGH, "clock: '10u' is not a finite number"),
+    (levels(SHORT), CLOCK, np.nan, HIGH, "low_hz: nan is not a finite number"),
+    (levels(SHORT), CLOCK, -1.0, HIGH, "low_hz: -1 must be above zero"),
+    (levels(SHORT), CLOCK, LOW, "2500", "high_hz: '2500' is not a finite number"),
+    (levels(SHORT), CLOCK, HIGH, LOW, "high_hz: 1000 Hz must be above low_hz, 2500 Hz"),
+    (levels(SHORT), CLOCK, LOW, LOW, "high_hz: 1000 Hz must be above low_hz, 1000 Hz"),
+    (levels(SHORT), CLOCK, LOW, 50e3, "high_hz: 50000 Hz is at or above the Nyquist frequency 50000 Hz"),
+])
+def test_short_f0_refuses_garbled_input(values, clock, low, high, match):
+    with pytest.raises(BadArgument, match=match):
+        short_f0(values, clock, low, high)
+
+
+def test_a_band_up_to_just_under_nyquist_is_accepted():
+    assert short_f0(levels(SHORT), CLOCK, LOW, 49999.0).f0_hz == pytest.approx(F0, rel=SHORT_TOLERANCE)
+
+
+def test_short_f0_against_the_sine_fit_on_a_long_record():
+    # 8 periods with harmonics 2 and 3 at -80 dBc, where the prediction reads 2.9e-6 high.
+    # At -60 dBc it reads up to 3e-5 off, and the sine fit stays within 1e-13.
+    volts = end_of_hold(levels(EIGHT, harmonics={2: -80.0, 3: -80.0}))
+    short = short_f0(volts, CLOCK, LOW, HIGH).f0_hz
+    long = sine_fit(volts, CLOCK).f0_hz
+    assert short == pytest.approx(F0, rel=1e-5)
+    assert long == pytest.approx(F0, rel=1e-5)
+    assert short == pytest.approx(long, rel=1e-5)
+
+
+def test_harmonics_pull_the_prediction_but_not_the_sine_fit():
+    # a third harmonic at -50 dBc over 8 periods
+    volts = levels(EIGHT, harmonics={3: -50.0})
+    assert short_f0(volts, CLOCK, LOW, HIGH).f0_hz != pytest.approx(F0, rel=1e-5)
+    assert sine_fit(volts, CLOCK).f0_hz == pytest.approx(F0, rel=1e-9)
+
+
+def test_harmonics_pull_a_short_window_hard():
+    # a third harmonic at -40 dBc, each phase of it and of the sine on a grid of 13
+    assert worst_pull(63) < 3e-3
+    assert 0.05 < worst_pull(32) < 0.08

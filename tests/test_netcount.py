@@ -6,6 +6,7 @@ from brucell import netcount
 
 ROOT = Path(__file__).resolve().parent.parent
 WIEN = ROOT / "build/spice/wien.spice"
+CORE = ROOT / "build/spice/wien_core.spice"
 
 SMALL = """\
 * small: an inverter used twice inside a buffer, a pair with a dummy, a MIM unit and a kit resistor
@@ -138,24 +139,33 @@ def test_the_command_prints_the_table_or_fails(tmp_path, capsys):
 
 # THE OSCILLATOR CORE
 
-OTA = 154                       # as drawn, dummies included (doc/ota.md)
+OTA = 63                        # as drawn, dummies included (doc/ota.md)
+CORE_MOST = 400                 # the core's budget in transistors
 GATE = 2                        # a transmission gate: one nfet and one pfet
 DELAY_CELLS = (1, 8)            # instances, transistors: any sky130_fd_sc_hd delay cell
 KIT_CELLS = {"sky130_fd_sc_hd__nand2_1": (2, 4), "sky130_fd_sc_hd__nor2_1": (2, 4),
              "sky130_fd_sc_hd__inv_1": (10, 2)}                                  # instances, transistors
 CLOCK = 1 * 8 + 2 * 4 + 2 * 4 + 6 * 2        # the line: a delay cell and two inverters
 TRIM_INVERTERS = 4 * 2
-BIAS = 36                       # 4:1:1:1:1 in units of 4 fingers, 2 dummies a side
+BIAS = 18                       # 4:1:1:1:1 in units of 2 fingers, a dummy a side
 VCM = 2
-MIM_UNITS = {"XVCM": 8, "XCLOCK": 7, "XFIRST": 10 + 1 + 1, "XSECOND": 5 + 2 + 15 + 1 + 1 + 3,
+MIM_UNITS = {"XVCM": 8, "XCLOCK": 7, "XFSEL": 10 + 1 + 1 + 5 + 2 + 15 + 1 + 3, "XLOOP": 1,
              "XSTAGEA": 1 + 3 + 3 + 1, "XSTAGEB": 1 + 1 + 1 + 1 + 1}
 
 
 @pytest.fixture(scope="module")
 def wien():
+    if not CORE.is_file():
+        pytest.fail(f"{CORE} is missing: run make first")
+    return netcount.count_file(CORE, "wien_core")
+
+
+def test_the_top_adds_nothing_to_the_core(wien):
     if not WIEN.is_file():
         pytest.fail(f"{WIEN} is missing: run make first")
-    return netcount.count_file(WIEN, "wien")
+    top = netcount.count_file(WIEN, "wien")
+    assert [part.instance for part in top.parts] == ["XCORE"]
+    assert (top.mosfets, top.capacitors) == (wien.mosfets, wien.capacitors)
 
 
 def test_the_core_holds_the_parts_counted_by_hand(wien):
@@ -170,14 +180,13 @@ def test_the_core_holds_the_parts_counted_by_hand(wien):
 def test_the_core_transistors_match_the_hand_count(wien):
     logic = sum(instances * transistors for instances, transistors in [DELAY_CELLS, *KIT_CELLS.values()])
     assert logic == CLOCK + TRIM_INVERTERS
-    assert wien.mosfets == 4 * OTA + 40 * GATE + logic + BIAS + VCM == 778
+    assert wien.mosfets == 4 * OTA + 40 * GATE + logic + BIAS + VCM == 396 <= CORE_MOST
     assert wien.capacitors == sum(MIM_UNITS.values()) == 67
 
 
 def test_the_core_parts_match_the_hand_count(wien):
     parts = {part.instance: part.tally.mosfets for part in wien.parts}
-    assert parts == {"XCLOCK": CLOCK, "XVCM": VCM, "XBIAS": BIAS, "XFIRST": OTA + 4 * GATE,
-                     "XSECOND": OTA + 20 * GATE + TRIM_INVERTERS, "XSTAGEA": OTA + 8 * GATE,
-                     "XSTAGEB": OTA + 8 * GATE}
+    assert parts == {"XCLOCK": CLOCK, "XVCM": VCM, "XBIAS": BIAS, "XFSEL": 2 * OTA + 20 * GATE + TRIM_INVERTERS,
+                     "XLOOP": 4 * GATE, "XSTAGEA": OTA + 8 * GATE, "XSTAGEB": OTA + 8 * GATE}
     capacitors = {part.instance: part.tally.capacitors for part in wien.parts if part.tally.capacitors}
     assert capacitors == MIM_UNITS

@@ -6,7 +6,8 @@ import brucell
 from brucell import amplifiers, cli
 
 SUBCELLS = {"pair": "ota_pair", "load": "ota_load", "top": "ota_top", "pbias": "ota_pbias", "nbias": "ota_nbias"}
-LONE = {"casp": ["XCP1", "XCP2"], "casn": ["XCN1", "XCN2"], "vcp": ["XDP"], "vcn": ["XDN"]}
+LONE = {"casp": ["XCP1", "XCP2"], "casn": ["XCN1", "XCN2"], "vcp": ["XDP"], "vcn": ["XDN"], "feed": ["XFV"]}
+MOST = 64               # transistors of one OTA as drawn, dummies included
 
 
 def files(folder):
@@ -42,9 +43,11 @@ def default(tmp_path_factory):
 def test_default_counts_and_sizes(default):
     cells = subcircuits(default)
     assert set(cells) == {"ota", *SUBCELLS.values()}
-    # 4 + 4 fingers and 2 dummies each end; 24 + 24 and 2 each end; mirrors 3 x 4 and 8 x 4 fingers and 5 each end
+    # pair 4 + 4 fingers and a dummy each end; load 4 + 4, no dummies; top 6 + 6 and a dummy each end;
+    # p mirror 1 + 1 and a dummy each end; n mirror 2 + 16 + 2, no dummies; 7 lone fingers
     counts = {name: len(fingers_of(devices)) for name, devices in cells.items()}
-    assert counts == {"ota_pair": 12, "ota_load": 12, "ota_top": 52, "ota_pbias": 22, "ota_nbias": 50, "ota": 6}
+    assert counts == {"ota_pair": 10, "ota_load": 8, "ota_top": 14, "ota_pbias": 4, "ota_nbias": 20, "ota": 7}
+    assert sum(counts.values()) == 63 <= MOST
     for role, cell in SUBCELLS.items():
         keys = amplifiers.ROLES[role]
         sizes = {(w, l) for _, _, w, l in cells[cell]}
@@ -63,12 +66,12 @@ def test_every_instance_placed_once(default):
 
 def test_given_sizes_read_back(tmp_path):
     sizes = {"pair": {"w": "2", "l": "0.5", "fingers": "2"}, "casp": {"w": "3", "l": "2"}, "vcn": {"w": "0.42", "l": "12"},
-             "nbias": {"ratio": "1:4:1"}}
+             "nbias": {"ratio": "1:4:1", "pattern": "BBACBB"}}
     text = brucell.ota(sizes, out=tmp_path / "gds").read_text()
     cells = subcircuits(text)
     pair = [d for d in cells["ota_pair"] if not d[0].startswith("XDUM")]
     assert len(pair) == 4 and {(w, l) for _, _, w, l in pair} == {("2", "0.5")}
-    assert len([d for d in cells["ota_nbias"] if not d[0].startswith("XDUM")]) == 6 * 4
+    assert len([d for d in cells["ota_nbias"] if not d[0].startswith("XDUM")]) == 6 * 2
     top = {name: (w, l) for name, _, w, l in fingers_of(cells["ota"])}
     assert top["XCP1"] == top["XCP2"] == ("3", "2")
     assert top["XDN"] == ("0.42", "12")

@@ -59,6 +59,33 @@ def test_two_odd_counts_of_couples_cannot_share_a_centre(ratio):
         patterns.centroid_fingers(ratio, 2)
 
 
+# MIRROR ROWS GIVEN LETTER BY LETTER
+
+def test_a_row_of_units_tiles_each_letter_over_its_fingers():
+    assert patterns.mirror_row("BBBBACBBBB", [1, 8, 1], 2) == "BBBBBBBBAACCBBBBBBBB"
+    assert patterns.mirror_row("BAACDAAE", [4, 1, 1, 1, 1], 2) == "BBAAAACCDDAAAAEE"
+    assert patterns.mirror_row("AB", [1, 1], 1) == "AB"
+
+
+@pytest.mark.parametrize("pattern, ratio, says", [("BBBACBBBB", [1, 8, 1], "B 7 units"), ("BBBBBACBBBB", [1, 8, 1], "B 9 units"),
+                                                  ("BBBBXCBBBB", [1, 8, 1], "only the letters ABC"), ("", [1, 1], "only"),
+                                                  ("AAB", [1, 1], "A 2 units")])
+def test_a_row_that_does_not_give_each_device_its_units_fails(pattern, ratio, says):
+    with pytest.raises(BadArgument, match=says):
+        patterns.mirror_row(pattern, ratio, 2)
+
+
+def test_a_row_of_single_fingers_keeps_equal_drains_or_is_refused():
+    letters = patterns.mirror_row("AB", [1, 1], 1)
+    terminals = {"A": ("S", "IN"), "B": ("S", "OUT1")}
+    gates = {"A": "IN", "B": "IN"}
+    patterns.check_drains(patterns.plan(letters, terminals, gates, "S", 1), ["IN", "OUT1"], [1, 1], "ratio")
+    letters = patterns.mirror_row("BAC", [1, 1, 1], 1)
+    terminals["C"], gates["C"] = ("S", "OUT2"), "IN"
+    with pytest.raises(BadArgument, match="unequal drain"):
+        patterns.check_drains(patterns.plan(letters, terminals, gates, "S", 1), ["IN", "OUT1", "OUT2"], [1, 1, 1], "ratio")
+
+
 def breaks(items):
     return sum(isinstance(item, Break) for item in items)
 

@@ -4,7 +4,7 @@ import pytest
 
 from brucell import trim, trimsweep
 from brucell.errors import BadArgument
-from test_freq import CASES, bench, osdi  # noqa: F401
+from test_osc import CASES, bench, osdi  # noqa: F401
 
 
 def law_f0(offset=0.0, dead=()):

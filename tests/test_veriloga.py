@@ -38,14 +38,19 @@ def compile_model(folder):
     return osdi
 
 
-def simulate(osdi, folder, code, f0_offset=0.0, release=RELEASE, fall=None):
-    """Figures printed by one ngspice run of the model at a trim code, name -> number. RSTN falls again at fall."""
+def simulate(osdi, folder, code, f0_offset=0.0, release=RELEASE, fall=None, trim_scale=1.0):
+    """Figures printed by one ngspice run of the model at a trim code, name -> number.
+
+    RSTN falls again at fall. trim_scale sets the model's trim unit to that fraction of the kit's.
+    """
     ngspice = tool("ngspice")
     environment = jinja2.Environment(undefined=jinja2.StrictUndefined, keep_trailing_newline=True)
     text = environment.from_string(DECK.read_text()).render(
         osdi=osdi, bits=[(code >> bit) & 1 for bit in range(4)], f0_offset=f0_offset,
+        trim_unit=None if trim_scale == 1.0 else trim_scale * mim.capacitance(mim.TRIM_SIDE),
         release=release, fall=fall, stop=STOP, periods=PERIODS)
-    deck = Path(folder) / f"wien_f0_code{code}_offset{f0_offset:+.4f}{'' if fall is None else '_reset'}.sp"
+    name = f"wien_f0_code{code}_offset{f0_offset:+.4f}_trim{trim_scale:.4f}{'' if fall is None else '_reset'}"
+    deck = Path(folder) / f"{name}.sp"
     deck.write_text(text)
 
     run = subprocess.run([ngspice, "-b", deck.name], cwd=folder, capture_output=True, text=True)
@@ -61,8 +66,8 @@ def simulate(osdi, folder, code, f0_offset=0.0, release=RELEASE, fall=None):
     return figures
 
 
-def f0_of(osdi, folder, code, f0_offset=0.0):
-    figures = simulate(osdi, folder, code, f0_offset)
+def f0_of(osdi, folder, code, f0_offset=0.0, trim_scale=1.0):
+    figures = simulate(osdi, folder, code, f0_offset, trim_scale=trim_scale)
     if "f0_hz" not in figures:
         raise RuntimeError(f"no f0_hz from ngspice at code {code}, so no {PERIODS} periods before {STOP}:\n"
                            f"{figures['output'][-2000:]}")
@@ -92,11 +97,21 @@ def test_the_tolerance_catches_half_an_lsb():
 
 
 @pytest.mark.parametrize("code, f0_offset", [(0, 0.0), (1, 0.0), (2, 0.0), (4, 0.0), (8, 0.0), (15, 0.0),
-                                             (0, 0.03), (8, 0.03), (15, 0.03)])
+                                             (0, 0.03), (8, 0.03), (11, 0.03), (15, 0.03)])
 def test_f0_follows_the_law(osdi, tmp_path, code, f0_offset):
     # codes 1, 2, 4 and 8 each set one pin, so a swapped or misweighted bit shows
     f0 = f0_of(osdi, tmp_path, code, f0_offset)
     assert f0 == pytest.approx(trim.law(code, offset=f0_offset), rel=TOLERANCE)
+
+
+@pytest.mark.parametrize("code, hand_hz", [(8, 1657.528), (12, 1604.837), (13, 1592.431)])
+def test_a_smaller_trim_unit_gives_the_law_of_that_unit(osdi, tmp_path, code, hand_hz):
+    # The trim search on the model measures these codes at 0.8 Ut and +2 % (tests/test_trim.py).
+    # Ut' = 0.8 x 41.2232 = 32.9786 fF. At code 13, C2 = 8 U + 15 Ut' = 2143.038 fF,
+    # x^2 = U / (10 C2) = 0.00961462 and f0 = 1.02 asin(x / 2) / (pi T) = 1592.431 Hz.
+    f0 = f0_of(osdi, tmp_path, code, 0.02, trim_scale=0.8)
+    assert f0 == pytest.approx(hand_hz, rel=TOLERANCE)
+    assert abs(f0 / trim.law(code, offset=0.02) - 1) > 10 * TOLERANCE
 
 
 def test_the_swing_is_vpp_around_vcm(osdi, tmp_path):

@@ -18,7 +18,7 @@ vtrim{{ loop.index0 }} trim{{ loop.index0 }} 0 {{ "{vdd}" if bit else "0" }}
 {%- endfor %}
 
 nwien vdd vss clk rstn trim0 trim1 trim2 trim3 vout wien_model
-.model wien_model wien f0_offset={{ f0_offset }}
+.model wien_model wien f0_offset={{ f0_offset }}{% if trim_unit is not none %} trim_unit={{ "%.6g"|format(trim_unit) }}{% endif %}
 
 .control
 set num_threads=1

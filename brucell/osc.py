@@ -1,13 +1,11 @@
 import math
-import os
 import time as clock_time
 from dataclasses import dataclass, field
 
 import numpy as np
 
-from . import measure, trim
+from . import bench, measure, trim
 from .errors import BadArgument
-from .ngspice import Ngspice, NgspiceError
 
 T = trim.PERIOD
 READS = {"phase1": 4.9e-6, "phase2": 9.9e-6}   # in each clock: the end of phase 1 and of phase 2 (CLK rises at 0)
@@ -17,8 +15,6 @@ WARMUP = 10                                     # clocks after the start or a co
 PERIODS = measure.LEAST_PERIODS
 SLOW = 0.9                                      # a window holds PERIODS periods down to this share of the law's f0
 EXTENSIONS = 2                                  # windows lengthened by half where f0 is lower still
-PHASES = ("p1", "p1b", "p1e", "p1eb", "p2", "p2b", "p2e", "p2eb")
-CAP_CORNER = {"typ": "nom", "high": "high", "low": "low"}
 LONGEST = 0.03                                  # s, past any run of the search
 
 
@@ -65,25 +61,15 @@ class Result:
 
 # DECK
 
-def deck(header, netlist, vdd, code, bits=4, cell="wien"):
-    """The bench around the block: supplies, a 100 kHz clock, 1 uA into IBIAS, the trim code, the orbit's state."""
-    vdd = float(vdd)
-    vcm = vdd / 2
-    lines = [f"freq: f0 and the trim search of {cell}, started on the orbit",
-             f".include {header}", f".include {netlist}",
-             "* one resistance of 1e15 ohm from each node to ground lets the DC solution see nodes that only capacitors hold",
-             "* xmu 0.3 damps the trapezoidal rule's ringing, which put +-0.3 mV on the held VOUT and 0.4 % on f0",
-             ".option rshunt=1e15 xmu=0.3",
-             f"vdd vdd 0 {vdd:g}", "vss vss 0 0",
-             f"vclk clk 0 pulse(0 {vdd:g} 0 100p 100p {T / 2 - 100e-12:.6g} {T:g})",
-             "ibias vdd ibias 1u"]
-    for k in range(bits):
-        lines.append(f"vtrim{k} trim{k} 0 {vdd if (code >> k) & 1 else 0:g}")
-    ports = " ".join(f"trim{k}" for k in range(bits))
-    lines.append(f"xdut vdd vss clk ibias {ports} vout {cell}")
-    lines.append(".ic " + " ".join(f"v({'vout' if net == 'vout' else 'xdut.' + net})={vcm + value:.6g}"
+def deck(header, netlist, vdd, code=trim.MID, cell="wien", title="osc"):
+    """The bench around the cell, started on the orbit: supplies, clock, IBIAS, the trim code and the state."""
+    vcm = float(vdd) / 2
+    nets = bench.inner(netlist, cell)
+    lines = [f"{title}: f0 and the trim search of {cell}, started on the orbit", f".include {header}", f".include {netlist}",
+             *bench.sources(vdd, code), bench.instance(cell)]
+    lines.append(".ic " + " ".join(f"v({'vout' if net == 'vout' else nets + net})={vcm + value:.6g}"
                                    for net, value in STATE.items()))
-    saved = ["v(vout)", "v(xdut.o1)", "v(xdut.o2)", "v(xdut.oa)", "v(xdut.vcm)"] + [f"v(xdut.{phase})" for phase in PHASES]
+    saved = ["v(vout)"] + [f"v({nets}{net})" for net in ("o1", "o2", "oa", "vcm", *bench.PHASES)]
     lines.append(".save " + " ".join(saved))
     return lines
 
@@ -152,19 +138,22 @@ def _next(times, after):
 # RUN
 
 class Bench:
-    """The freq bench on one ngspice: the block started on the orbit, then run on one continuous transient."""
+    """Windows of f0 on one ngspice: the block started on the orbit, then run on one continuous transient.
 
-    def __init__(self, simulator, vdd, cap="typ"):
+    nets is the path to the core's nets ('xdut.' or 'xdut.xcore.', bench.inner).
+    """
+
+    def __init__(self, simulator, vdd, cap="typ", nets="xdut."):
         self.ng = simulator
         self.vdd = float(vdd)
-        if cap not in CAP_CORNER:
-            raise BadArgument("cap", f"{cap!r} is not a capacitor corner ({', '.join(CAP_CORNER)})")
-        self.corner = CAP_CORNER[cap]
+        self.corner = bench.cap_corner(cap)
+        self.nets = nets
         self.now = 0.0
         self.windows = []
         self.code = trim.MID
         self.started = False
         self.notes = []                 # why a window gave no f0
+        self.dead = ""                  # why the first dead window gave none
 
     def advance(self, clocks):
         stop = self.now + clocks * T
@@ -180,7 +169,10 @@ class Bench:
         self.code = code
 
     def measure(self, code):
-        """f0 at a code, from PERIODS or more periods after a warm-up; 0 where the loop is dead."""
+        """f0 at a code, from PERIODS or more periods after a warm-up.
+
+        0 where the loop is dead or VOUT is no sine that the fit can follow; the reason goes to notes.
+        """
         if code != self.code or not self.started:
             if self.started:
                 self.set_code(code)
@@ -197,10 +189,16 @@ class Bench:
                 sine = measure.sine_fit(held["phase2"], T)
                 break
             except BadArgument as problem:
-                if "periods" not in str(problem):
-                    raise
                 self.notes.append(f"code {code}: {problem}")
-        vcm = self.ng.vector("xdut.vcm")
+                if "spans" not in str(problem):
+                    break
+        if sine is None or sine.f0_hz == 0:
+            why = f"code {code}: " + ("VOUT does not oscillate: its fundamental is under "
+                                      f"{1000 * measure.DEAD_FLOOR_V:g} mV" if sine is not None
+                                      else "VOUT is no sine that the fit can follow")
+            self.notes.append(why)
+            self.dead = self.dead or why
+        vcm = self.ng.vector(self.nets + "vcm")
         inside = (time >= start) & (time <= self.now)
         vcm_reads = reads(time, vcm, start, self.now)
         spread = max(np.ptp(vcm_reads["phase1"]), np.ptp(vcm_reads["phase2"]))
@@ -208,52 +206,36 @@ class Bench:
         return sine.f0_hz if sine is not None else 0.0
 
 
-def run(simulator, vdd, cap="typ"):
-    """f0 at mid code, then the trim search, on one continuous run. A dead loop gives f0 0 and -100 %."""
+def run(simulator, vdd, cap="typ", nets="xdut."):
+    """f0 at mid code, then the trim search, on one continuous run.
+
+    A dead loop, or a VOUT that is no sine, gives f0 0, -100 % and the trim figures at their worst.
+    """
     started = clock_time.process_time()
-    bench = Bench(simulator, vdd, cap)
+    windows = Bench(simulator, vdd, cap, nets)
     found = {}
 
     def measured(code):
         if code not in found:
-            found[code] = bench.measure(code)
+            found[code] = windows.measure(code)
         return found[code]
 
     f0 = measured(trim.MID)
-    result = trim.search(measured)
+    result = trim.search(measured, corner=windows.corner)
     time = simulator.vector("time")
-    phases = {phase: simulator.vector(f"xdut.{phase}") for phase in PHASES}
-    first = bench.windows[0]
-    gap = nonoverlap(time, phases, bench.vdd, first.start, first.start + 5 * T)
-    return Result(f0, measure.f0_error_pct(f0, trim.F_TARGET), result, bench.windows, gap, 1000 * bench.now,
-                  clock_time.process_time() - started, bench.notes)
+    phases = {phase: simulator.vector(nets + phase) for phase in bench.PHASES}
+    first = windows.windows[0]
+    gap = nonoverlap(time, phases, windows.vdd, first.start, first.start + 5 * T)
+    return Result(f0, measure.f0_error_pct(f0, trim.F_TARGET), result, windows.windows, gap, 1000 * windows.now,
+                  clock_time.process_time() - started, windows.notes)
 
 
-def require(environment):
-    missing = [name for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD", "SIGNOFF_CAP")
-               if not environment.get(name)]
-    if missing:
-        raise BadArgument("environment", f"{', '.join(missing)} not set; signoff sets them for a command bench")
-
-
-def start(environment, lines=None):
-    """libngspice in the run folder with the deck loaded: freq's own, or lines built from the same variables."""
-    require(environment)
-    if environment.get("SIGNOFF_DIR"):
-        os.chdir(environment["SIGNOFF_DIR"])        # ngspice writes its model checks into the working folder
-    simulator = Ngspice()
-    simulator.command("set num_threads=1")
-    simulator.load(lines or deck(environment["SIGNOFF_HEADER"], environment["SIGNOFF_NETLIST"], environment["SIGNOFF_VDD"],
-                                 trim.MID))
-    return simulator
-
-
-def main(environment, out):
+def main(environment, out, cell="wien"):
     """The command bench as signoff runs it: reads its SIGNOFF_ variables and prints 'name = number' lines."""
-    simulator = start(environment)
-    result = run(simulator, environment["SIGNOFF_VDD"], environment["SIGNOFF_CAP"])
-    for note in result.notes:
-        out.write(f"note: {note}\n")
-    for name, value in result.figures():
-        out.write(f"{name} = {value:.9g}\n")
+    bench.require(environment)
+    netlist = environment["SIGNOFF_NETLIST"]
+    simulator = bench.start(environment, deck(environment["SIGNOFF_HEADER"], netlist, environment["SIGNOFF_VDD"],
+                                              cell=cell))
+    result = run(simulator, environment["SIGNOFF_VDD"], environment["SIGNOFF_CAP"], bench.inner(netlist, cell))
+    bench.report(result, out)
     return result
