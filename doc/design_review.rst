@@ -204,6 +204,56 @@ Steps are those of "brucell: architecture", section 7.
        at trim codes 3, 8 and 13.
      - The startup rows at those codes in the full run.
      - Open: comes with the limiter and the startup bench (step 3).
+   * - DR-21
+     - Every finger and every logic transistor is paid in every bench: the core as drawn cost 60 CPU-s
+       a simulated ms (778 transistors, 616 of them in four OTAs of 154), the first logic alone 167,
+       and the benches planned for CI 952 CPU-minutes before extraction. High.
+     - The OTA in wide fingers, as few as matching needs, dummies at row ends only: 63 transistors,
+       the schematic and the coming layout on one finger plan drawn by the pair and mirror primitives;
+       the block's bias mirror 18; fsel and wien_core as cells, the trim sweep and the loop gain on
+       wien_core, one osc run a corner and sample, both faults through own checks in CI.
+     - doc/ota.md (signoff/ota.toml at 155a89c, every row at five corners); doc/budget.md (the core's
+       CPU-s per ms as drawn before and after, tools/budget.py); tests/test_netcount.py holds the core
+       at 396 transistors against 400 and tests/test_ota.py the OTA at 63 against 64.
+     - Closed for the core: 396 transistors, the OTA 63, and the core's cost cut by 58 % (doc/budget.md).
+       Open for the amplitude loop, whose realization the next step chooses by the count of doc/budget.md.
+   * - DR-22
+     - With the limiter above the regulation point the loop cycled between 333 and 448 mVpp, 16 to 23 of
+       40 samples under 340 mVpp at each CI corner. High.
+     - The soft limiter drops the loop input by 1 % on each clock beyond 0.95 Vref about the centre;
+       steps of 0.1 %.
+     - The study's 40 samples at each CI corner; the amplitude rows over a whole dither cycle (DR-25).
+     - Open: comes with the amplitude loop (steps 2 and 3).
+   * - DR-23
+     - From the top code at the loop gain's +1.4 % tail, a drop just larger than the excess let the start
+       peak at 583 to 645 mVpp. High.
+     - A clamp at 1.05 Vref about the centre that drops the loop input by 25 % and steps the code down.
+     - The startup bench's own row on the peak after release.
+     - Open: comes with the startup bench (step 4).
+   * - DR-24
+     - Thresholds about VCM turned the OTAs' offsets into distortion: VOUT's mean spans -29 to +25 mV over
+       40 samples, and 3 to 4 of 40 fell under -40 dBc at each CI corner. High.
+     - Two trackers hold the last half-peaks; every threshold is referred to their mean.
+     - The study's 40 samples with every offset drawn; the thd_mc rows.
+     - Open: comes with the amplitude loop. The OTA's offset sigma rose from 1.74 to 1.90 mV at tt with
+       the wide fingers (doc/ota.md), and the study's constants carry it.
+   * - DR-25
+     - The osc bench stopped on the code's toggle and read 394 to 417 mVpp of a cycle that ran 333 to 448.
+       Medium.
+     - vpp_mv is judged over at least one whole cycle of the code's dither.
+     - A bench case whose amplitude cycles out of the row over more than three periods fails.
+     - Open: the osc bench prints f0 and the trim alone until the amplitude loop exists.
+   * - DR-26
+     - The simulation and CI budgets did not add up: logic and core at 74 CPU-s per ms against a ceiling
+       of 70, a joined deck at 1.72 times its parts, no line for n_cap_2. High.
+     - Every CI item on its own line of doc/budget.md; ceilings from joined decks; extraction's factor
+       measured; the search measures the code beside the predicted one only past half a step of the
+       law; the faults' checks at their smallest; the code's realization chosen by count and rows.
+     - doc/budget.md (count table, both realizations of the amplitude loop as stand-ins joined with
+       wien_core, extraction "c" and "rc" against the schematic); tests/test_trim.py for the search;
+       tests/test_checks.py for the faults' checks; CI's wall time in runs/.
+     - Answered for this step: the count and the measurements are in doc/budget.md. The choice of
+       realization is open (step 2).
    * - S-1
      - Limiter thresholds about VCM turned OTA offsets into distortion: 13 of 40 samples fell
        between -45 and -42.7 dBc, with vpp up to 455 mV. High.
@@ -362,11 +412,13 @@ Steps are those of "brucell: architecture", section 7.
      - Fewer, wider fingers on the OTA's top sources (8 of W 3 um in place of 24 of W 1 um) starved
        the OTA: the kit's pfet at W 3 um has a higher Vth than the IBIAS diode's W 1 um, so the
        sources gave 0.61 uA of the 1.46 uA the fold needs. Found while cutting the simulation cost.
-     - None: the OTA keeps its top sources. Taking only the mirrors' dummies from 5 to 2 a side
-       passed every OTA row (142 transistors) but was not adopted.
-     - `taskset -c 2,3 signoff run` of signoff/ota.toml on both variants by hand on 2026-12-24: the
-       first failed every gain row, the second ended SIGNOFF OPEN with its schematic items met.
-     - Closed: no change to the OTA.
+     - At first none: the OTA kept its top sources. The OTA in wide fingers (DR-21) then gave the top
+       sources and the IBIAS diode one finger width, W 4 L 4 um: a top source of W 6 um fingers on a
+       diode of W 2 um fingers gave 39 % too little current, the same kind of failure.
+     - `taskset -c 2,3 signoff run` of signoff/ota.toml on both first variants by hand on 2026-12-24;
+       ota_bias by hand at tt on the W 6 um draft (-38.8 % on the top sources); signoff/ota.toml at
+       155a89c with equal widths (every row met, top sources -2.2 to -3.7 % at the five corners).
+     - Closed: the top sources and their diode share a finger width (doc/ota.md, the finger plan).
    * - W-6
      - The clock line of nine clkdlybuf4s50_1 set the simulation's pace: its 36 inner stages switch in
        turn at every edge, and ngspice spent 80 of its 105 time points a clock within 50 ns of the
@@ -386,10 +438,12 @@ Steps are those of "brucell: architecture", section 7.
        near 0.8 % against the row's 1 %. Low.
      - None yet. On the behavioural model the bench reads every step within 2e-5 % of the law, so the
        sine fit is not the cause; the amplitude jumps by a few percent at each change of code and the
-       OTAs' gain moves with the swing, which is the suspect. Not traced.
+       OTAs' gain moves with the swing, which is the suspect. The capacitance check of the fault
+       trim_switch_open (`make check-trim`, AC with the clock stopped) reads every bank's step through
+       its switches within 0.011 % of the kit's law, so neither the capacitors nor the switches cause it.
      - The trimsweep bench at tt (own row trim_lsb, judged by its goal); the behavioural model in
-       tests/test_trimsweep.py.
-     - Open.
+       tests/test_trimsweep.py; check-trim in the sign-off at 155a89c (doc/wien.md, Faults).
+     - Open: narrowed to the sweep's dynamics, 0.44 % of bit 0's step at 155a89c.
    * - W-8
      - The core's faults could not gate CI. signoff runs a fault's simulations one at a time after
        the spec: dropped_int_unit took 24 minutes on top of a CI of 38, and trim_switch_open,
@@ -400,5 +454,26 @@ Steps are those of "brucell: architecture", section 7.
        and names the bit that misses.
      - CI at f5ba1d0 for dropped_int_unit; `signoff run signoff/wien.toml --release` at ea21a9d for
        both (runs/2026-12-24-wien.md).
-     - Closed for the core's schematic: both caught at ea21a9d (dropped_int_unit +5.20 to +5.68 %,
-       trim_switch_open bit 0 at -99.7 % of its step). Neither gates CI.
+     - Closed: both caught at ea21a9d with --release (dropped_int_unit +5.20 to +5.68 %,
+       trim_switch_open bit 0 at -99.7 % of its step), and both now gate CI through own checks at tt,
+       `make check-f0` and `make check-trim` (brucell/checks.py), caught in the sign-off at 155a89c
+       (+5.44 % and bit 0 at -100.0 %) in 67 s for both run twice. The release entries stay.
+   * - W-9
+     - The mirror's diode drain joined the gate pads on both sides in li, whatever stood there. In a
+       row of single fingers with a dummy beside the diode (the OTA's IBIAS diode, dABd) the li bar
+       reached the dummy's gate pad, on S, and shorted IN to S; the schematic did not show it. High.
+     - The diode's li bar runs only to the gate pads of its own fingers beside it. Rows of couples,
+       whose drains lie between two of their own fingers, draw the same GDS, byte for byte.
+     - signoff/prims.toml's LVS and extraction of mirror_ref (they failed on the short, then passed
+       at 155a89c); tests/test_layout.py (no two nets touch on li, which fails without the fix).
+     - Closed.
+   * - W-10
+     - The OTA's IBIAS diode as a single finger without dummies (sa 0.28 um on its drain side) took the
+       kit's pfet stress term far from the top sources' mean: the top sources gave 18 % too little
+       current. The VCN feed, a lone finger, carries 27 to 43 % more than its unit. Medium.
+     - The diode and the VBN feed in a 1:1 row of single fingers with a dummy at each end (dABd), whose
+       stress term is near the top sources' mean: -2.2 to -3.7 % over the five corners, as first drawn.
+       The VCN feed stays a lone finger, since VCN needs only its level.
+     - ota_bias at the five corners at 155a89c (doc/ota.md); ota_op for the cascodes' headroom.
+     - Closed for the top sources; the VCN feed's error is stated in doc/ota.md.
+

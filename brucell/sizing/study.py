@@ -13,11 +13,11 @@ SAMPLES = 40
 CORNERS = ("tt", "ss_hot", "ff_cold")
 GAIN_DB = 66.0              # the OTA's least gain, the study's figure for every corner
 OTA_PAIR = ("pfet_01v8", 4.0, 1.0, 4)        # the specification's pair as a pfet, the draw before the OTA existed
-# The OTA as simulated on its schematic (signoff/ota.toml at dfc215d): the least of gain_vcm,
+# The OTA as simulated on its schematic in wide fingers (signoff/ota.toml at 155a89c): the least of gain_vcm,
 # gain_top and gain_bottom from `signoff run`, and the sigma of 100 samples of ota_dc's vos_mv
 # from `signoff sim signoff/ota.toml ota_dc --corner C --samples 100`
-OTA_GAIN_DB = {"tt": 81.57, "ss_hot": 79.70, "ff_cold": 80.12}
-OTA_OFFSET_SIGMA = {"tt": 1.737e-3, "ss_hot": 1.75e-3, "ff_cold": 1.76e-3}
+OTA_GAIN_DB = {"tt": 82.07, "ss_hot": 79.73, "ff_cold": 81.18}
+OTA_OFFSET_SIGMA = {"tt": 1.900e-3, "ss_hot": 1.90e-3, "ff_cold": 1.94e-3}
 COMPARATOR_PAIR = ("nfet_01v8", 0.5, 0.5, 1)  # a small comparator pair before cancelling
 OTA_UNITY_HZ = 3e6          # the OTA's least unity-gain frequency with its load
 SETTLE_CLOCKS = 8000

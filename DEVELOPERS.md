@@ -42,12 +42,20 @@ of the f0 rows gates CI (DR-14); brucell:cell:clkgen and brucell:cli:block to th
 clock generator and `bru block wien` are built.
 
 - brucell:fault:dropped_int_unit and brucell:fault:trim_switch_open: both caught by `signoff run signoff/wien.toml
-  --release` at ea21a9d (runs/2026-12-24-wien.md). They are [[fault]] entries with release = true, so CI does not
-  run them: signoff runs a fault's simulations one at a time, longer than CI's budget (doc/budget.md).
+  --release` at ea21a9d (runs/2026-12-24-wien.md). Each now gates CI through the project's smallest own check at tt
+  (`make check-f0`, `make check-trim`, brucell/checks.py), and keeps a second entry with release = true that runs the
+  row itself (dropped_int_unit_row, trim_switch_open_sweep).
 
 Narrowed: brucell:fault:n_cap_2 waits for the amplitude loop; the core's run at N = 2 is in doc/wien.md.
 
-Narrowed: brucell:prim:guard stands only for the specification's `bru guard --around fsel --kind ptap`, which needs the frequency selector; the rings round the pair and the mirror are signed off.
+Narrowed: brucell:prim:guard stands only for the specification's `bru guard --around fsel --kind ptap`, which needs fsel's
+layout: `bru block wien` writes fsel's schematic, and `bru guard` says that fsel has no layout yet. The rings round the
+pair and the mirror are signed off.
+
+Narrowed: brucell:bench:osc to the amplitude, THD and current that come with the amplitude loop; the osc bench runs f0
+and the trim search on wien.
+
+Kept from the lock: amp:*, since the amplitude loop's parts are not built and signoff/amp.toml does not exist yet.
 
 The locked rows of the OTA (ota:spec:*) stand on the list, each by its exact name, for their layout items only: signoff/ota.toml holds each row's schematic item, which gates CI, and the layout items wait for the OTA's layout (brucell:cell:ota).
 
@@ -57,8 +65,8 @@ The repository's layout is in "brucell: architecture", section 5:
 
     brucell/      the library: tech, devices, patterns, prims, route, check, blocks/wien, sizing, trim, bench, views, cli
     schematics/   Jinja2 SPICE templates of every cell
-    benches/      ngspice decks of the own rows (plain decks so far; Jinja2 templates and post scripts where a bench needs them)
-    signoff/      wien.toml, wien-full.toml, prims.toml, ota.toml, copies of the lock, pending
+    benches/      ngspice decks of the own rows, and run.py, which starts the command benches of brucell (osc, trimsweep, loopgain)
+    signoff/      wien.toml, prims.toml, ota.toml, copies of the lock, pending
     tests/        pytest; tests/cases (inputs the project writes), tests/fixtures (taken from elsewhere), tests/faults (patches)
     doc/          study.md, prims.md, ota.md, design_review.rst (the project's review table)
     veriloga/     wien.va, the block's behavioural model
@@ -78,10 +86,13 @@ build/ and .venv/ are made by `make` and never committed.
 A new sized cell is one name in CELLS and one line `bru.NAME := ...` in the Makefile.
 A ring cell reads the cell inside from build/gds, so it also gets a line that makes it wait for that cell's three files.
 The OTA has its own rule: `bru ota` writes build/spice/ota.spice alone, with the sizes that `bru ota --help` lists.
+Its rows and the block's bias mirror are also cells of their own (pair_top, mirror_tail, mirror_ref, mirror_bias),
+so that signoff/prims.toml holds their layouts to DRC and LVS before the OTA is laid out.
 
-The hand figures of doc/ota.md come from the OTA's operating point, which no row reads:
+The hand figures of doc/ota.md come from the OTA's operating point and its bias mirrors, which no row reads:
 
     make && signoff sim signoff/ota.toml ota_op --corner tt --schematic
+    make && signoff sim signoff/ota.toml ota_bias --corner tt --schematic
 
 The figures of doc/prims.md on drains, couplings and stress come from the GDS and from Magic's extraction:
 
@@ -104,23 +115,40 @@ alone and prints when it reaches each state. The kit's standard cells are copied
 run and never committed. The extracted primitive comes from
 `signoff extract signoff/prims.toml pair_ota mirror --to build/budget/extracted`.
 
-## The oscillator core
+## The oscillator
 
-`make` writes build/spice/wien.spice with `bru block wien --ratio 10 --n 3 --trim 4` (doc/wien.md). signoff/wien.toml
-runs the freq bench on it as a command bench, `.venv/bin/python benches/freq.py`, which drives ngspice through
-libngspice (brucell/ngspice.py) on one continuous transient for each corner and sample. While designing:
+`make` writes build/spice/fsel.spice, wien_core.spice and wien.spice with `bru block wien --ratio 10 --n 3 --trim 4`
+(doc/wien.md). signoff/wien.toml runs three command benches through benches/run.py, which drive ngspice through
+libngspice (brucell/ngspice.py) on one continuous transient for each corner and sample: osc on wien, the trim sweep
+and the loop gain on wien_core. brucell/bench.py builds what their decks share. While designing:
 
-    signoff sim signoff/wien.toml freq --corner tt --samples 0 --schematic
+    signoff sim signoff/wien.toml osc --corner tt --samples 0 --schematic
 
-The trim sweep and the loop gain run the same way (`trimsweep`, `loopgain`), at tt only. A freq run takes about
-5 CPU-minutes, the trim sweep 16 and the loop gain 14. The two faults of signoff/wien.toml run only with --release, which runs every check as well (its verdict fails
-while signoff/pending holds a row, but each fault is judged):
+The trim sweep and the loop gain run the same way (`trimsweep`, `loopgain`), at tt only. An osc run takes about
+1.3 CPU-minutes, the trim sweep 7 and the loop gain 6.
+
+The faults' own checks run at tt on the schematic, each in seconds to half a minute, and exit 1 on a miss:
+
+    make check-f0       f0 of wien_core at mid code over one period, against f0_untrimmed
+    make check-trim     each trim bit's capacitance in fsel, by AC with the clock stopped, against trim_lsb
+
+signoff runs each twice in CI, clean and with its fault. The entries with release = true run the rows themselves
+(f0_untrimmed at every corner, and the trim sweep held to trim_lsb by tools/trimcheck.py, `make check-trimsweep`):
 
     signoff run signoff/wien.toml --release
+
+Its verdict fails while signoff/pending holds a row, but each fault is judged.
 
 The block has no layout yet, and a binding own row on it would fail its layout
 item, which signoff/pending may not hold. The own rows of signoff/wien.toml are therefore stretch rows with a goal
 on each one's schematic figure, which gates; each becomes a plain row once the layout exists.
+
+Once after each change of the core, outside CI, the shortest benches run at the crossings that the specification's
+ranges allow (sf and fs at -40 and 125 C with each capacitor corner, ss cold with the low one, ff hot with the high):
+
+    .venv/bin/python tools/crossings.py --block osc     then, for each NAME it prints:
+    signoff sim build/crossings/osc/NAME.toml osc --corner NAME --samples 0 --schematic
+    .venv/bin/python tools/crossings.py --block ota     and the OTA's four benches the same way
 
 ## The reference tables
 

@@ -2,14 +2,18 @@
 
 Every integrator and both gain stages of the oscillator use one amplifier: a single-stage folded cascode with an
 n-channel input pair, cascoded p-channel top sources and a low-voltage cascode n-channel mirror as its load, with
-a single-ended output. It draws 3.93 uA from VDD at tt, its bias included, and takes one bias unit of 0.25 uA
+a single-ended output. It draws 4.00 uA from VDD at tt, its bias included, and takes one bias unit of 0.25 uA
 from the block's IBIAS distribution. `bru ota` writes it as build/spice/ota.spice from schematics/ota.spice.j2;
 the pair, the load, the top sources and both bias mirrors are the primitives' own subcircuits, so every finger
-carries its drawn sa and sb. It has no layout yet.
+carries its drawn sa and sb. It is drawn in 63 transistors, dummies included: each device has as few fingers as
+its matching needs, each finger as wide as the row allows, so that the four OTAs cost the core's simulation as
+little as they can (doc/budget.md). It has no layout yet, and its layout will be drawn by the same primitives on
+the same finger plan.
 
-Unless a run is named, every figure here is from `taskset -c 0,1 signoff run signoff/ota.toml` at commit 0d89eb6
-on 2026-12-24 (SIGNOFF OPEN, every schematic item met, 122 s of wall time on 2 cores), on the schematic, since
-no layout exists.
+Unless a run is named, every figure here is from `taskset -c 4,5 signoff run signoff/ota.toml` at commit 155a89c
+on 2026-12-24, 23:23 UTC (SIGNOFF OPEN, every schematic item met, 53 s of wall time on 2 cores), on the schematic,
+since no layout exists. The figures of the OTA as first drawn (154 transistors) are from the same command on a
+scratch configuration that points at its netlist of commit b0d7104, at 23:06 UTC.
 
 ## Why this topology
 
@@ -31,43 +35,92 @@ no layout exists.
 
 Ports: INP, INN, OUT, VDD, VSS, IBIAS. OUT rises with INP.
 
-| role | cell or device | size | current at tt | nets |
-|---|---|---|---|---|
-| input pair | pair (ota_pair), row ddABBABAABdd | nfet, 4 fingers a side of W 4 / L 1 um | 0.96 uA a side | FA FB, INP INN, TAIL |
-| top sources | pair (ota_top), ABBABAAB tiled over units of two fingers | pfet, 24 fingers a side of W 1 / L 4 um | 1.46 uA a side | FA FB, gates on IBIAS |
-| p cascodes | XCP1, XCP2, lone fingers | pfet W 4 / L 1 um | 0.50 uA | FA to X, FB to OUT, gate VCP |
-| n cascodes | XCN1, XCN2, lone fingers | nfet W 4 / L 1 um | 0.50 uA | X to Y1, OUT to Y2, gate VCN |
-| load | pair (ota_load), row ddABBABAABdd | nfet, 4 fingers a side of W 1 / L 2 um | 0.50 uA a side | Y1 Y2, gates on X |
-| p bias | mirror (ota_pbias), 1:1:1 | pfet, units of 4 fingers of W 1 / L 4 um | 0.25 uA each | IN on IBIAS; VBN and VCN feeds |
-| n bias | mirror (ota_nbias), 1:8:1 | nfet, units of 4 fingers of W 1 / L 2 um | 0.25, 1.93, 0.25 uA | IN on VBN; TAIL; VCP sink |
-| cascode bias | XDP (pfet), XDN (nfet), diodes | W 0.42 / L 6 um and W 0.42 / L 10 um | 0.25 uA each | VCP, VCN |
+| role | cell or device | size | fingers with dummies | current at tt | nets |
+|---|---|---|---|---|---|
+| input pair | pair (ota_pair), row dABBABAABd | nfet, 4 fingers a side of W 4 / L 1 um | 10 | 0.94 uA a side | FA FB, INP INN, TAIL |
+| top sources | pair (ota_top), row dABBAABBABAABd | pfet, 6 fingers a side of W 4 / L 4 um | 14 | 1.46 uA a side | FA FB, gates on IBIAS |
+| p cascodes | XCP1, XCP2, lone fingers | pfet W 4 / L 1 um | 2 | 0.52 uA | FA to X, FB to OUT, gate VCP |
+| n cascodes | XCN1, XCN2, lone fingers | nfet W 4 / L 1 um | 2 | 0.52 uA | X to Y1, OUT to Y2, gate VCN |
+| load | pair (ota_load), row ABBABAAB | nfet, 4 fingers a side of W 1 / L 2 um | 8 | 0.52 uA a side | Y1 Y2, gates on X |
+| p bias | mirror (ota_pbias), 1:1, row dABd | pfet, one finger a unit, W 4 / L 4 um | 4 | 0.25 uA each | IN on IBIAS; VBN feed |
+| VCN feed | XFV, lone finger | pfet W 4 / L 4 um, gate on IBIAS | 1 | 0.34 uA | VCN |
+| n bias | mirror (ota_nbias), 1:8:1, row BBBBACBBBB in units | nfet, units of 2 fingers of W 2 / L 2 um | 20 | 0.25, 1.87, 0.25 uA | IN on VBN; TAIL; VCP sink |
+| cascode bias | XDP (pfet), XDN (nfet), diodes | W 0.42 / L 6 um and W 0.42 / L 10 um | 2 | 0.25 and 0.34 uA | VCP, VCN |
 
 The bias chain starts at the IBIAS pin, where the OTA's p diode (ota_pbias IN) sources one unit of 0.25 uA into
-the block's bias sink. The block mirrors that sink from its 1 uA IBIAS input, and that distribution is not built
-yet: the benches stand in for it with a 0.25 uA current source. The top sources copy the diode six times, 1.5 uA
-a side as drawn. The p mirror feeds the n reference VBN, from which the tail (8 units, 2 uA as drawn) and the sink
-of VCP are taken, and the diode that makes VCN. Every current is a ratio of the IBIAS unit, so none moves with
-the corner by more than the mirrors' own errors: idd is 3.89 to 3.97 uA over the five corners.
+the block's bias sink, one output of the block's 4:1:1:1:1 mirror (doc/wien.md). The OTA's benches stand in for
+that sink with a 0.25 uA current source. The top sources copy the diode six times, 1.5 uA a side as drawn. The p
+mirror feeds the n reference VBN, from which the tail (8 units, 2 uA as drawn) and the sink of VCP are taken; a lone
+finger on the same gate feeds the diode that makes VCN. Every current is a ratio of the IBIAS unit, so none moves
+with the corner by more than the mirrors' own errors: idd is 3.99 to 4.01 uA over the five corners.
 
-Each cascode bias is one long diode at 0.25 uA, whose Vgs exceeds that of a cascode at 0.5 uA by a few kT/q in
-weak inversion. It follows the corner and the temperature as the cascodes do, and leaves the sources under them
-in saturation. `signoff sim signoff/ota.toml ota_op --corner C --schematic` at 0d89eb6 gives:
+Each cascode bias is one long diode, whose Vgs exceeds that of a cascode at 0.5 uA by a few kT/q in weak
+inversion. It follows the corner and the temperature as the cascodes do, and leaves the sources under them in
+saturation. `signoff sim signoff/ota.toml ota_op --corner C --schematic` at 155a89c gives:
 
 | corner | top source Vsd, V | load Vds, V | tail Vds, V |
 |---|---|---|---|
-| tt | 0.222 | 0.170 | 0.313 |
-| ss_hot | 0.303 | 0.229 | 0.361 |
-| ff_cold | 0.170 | 0.129 | 0.282 |
-| ss_cold | 0.172 | 0.156 | 0.254 |
-| ff_hot | 0.275 | 0.196 | 0.390 |
+| tt | 0.220 | 0.201 | 0.313 |
+| ss_hot | 0.301 | 0.260 | 0.362 |
+| ff_cold | 0.169 | 0.160 | 0.282 |
+| ss_cold | 0.172 | 0.191 | 0.254 |
+| ff_hot | 0.272 | 0.224 | 0.390 |
 
-The top sources started as outputs 1 and 2 of a 1:6:6:1:1 mirror. Its common centroid put one output inside the
-other, so their stress terms differed, and the OTA read +0.32 mV of systematic offset at tt. As a balanced pair
-on the same gate they read -0.022 mV. With L = 2 um the mismatch sigma was 1.95 mV (limit 2.07); L = 4 um for the
-top sources and the p bias brought it to 1.74 mV. A load of L = 4 um would have brought it to 1.58 mV, but it
-costs phase margin, since the load's gates are the mirror pole's node X: 60.2 degrees open loop at ff_cold with
-stage A's load, against 68.3 with L = 2 um. These were runs by hand on drafts of the netlist; the figures are
-those the runs printed.
+## The finger plan
+
+The OTA was first drawn in fingers of W 1 um: 24 a side for the top sources, 4 a unit for the bias mirrors, and
+five dummies a side on each mirror, 154 transistors. Four of them were 616 of the core's 778, and ngspice pays
+every finger at every Newton iteration (doc/budget.md). Each device now has the fewest fingers that its matching
+needs, each as wide as the row allows, and dummies only at the ends of a row:
+
+- The input pair and the load keep four fingers a side, since ABBABAAB is the shortest balanced row in which DA and
+  DB get equal drains: the primitive refuses ABBA as a whole row of two fingers a side (unequal drains), and no row
+  of three or five a side has both a common centroid and equal drains. The pair keeps one dummy a side, the load
+  none; both rows end once on each device, so the end stress falls on both sides alike.
+- The top sources take six fingers a side of W 4 um in the whole row ABBAABBABAAB (one diffusion break), the
+  same W and L in all as before. Four a side of W 6 um would have saved four fingers, but the kit's pfet_01v8 sets
+  its threshold by the finger's width: at 0.25 uA/um a W 6 um finger needs 10 mV more Vsg than a W 4 um one and
+  32 mV more than a pair of W 2 um fingers, so a top source of W 6 um mirrored from a diode of W 2 um fingers gave
+  39 % too little current and the fold starved (ngspice, by hand at tt; W-5 of the review table). The top sources
+  and the IBIAS diode therefore share the finger W 4 / L 4 um.
+- The IBIAS diode is then a single finger. With the VBN feed beside it in a three-finger row and no dummies, the
+  diode's end stress (sa 4.56, sb 0.28 um) gave the top sources -18 % of their current; in a row of one finger
+  each with a dummy at each end (dABd) its stress term is near the top sources' mean, and the error is -2.9 %.
+  A single-finger VCN feed cannot join that row (its drain would meet a diffusion break beside the others' dummy
+  drains, which the primitive refuses), so it is a lone finger; its end stress raises its current by 27 to 43 %,
+  which moves VCN by a few mV and nothing else.
+- The tail mirror is 1:8:1 in units of two fingers of W 2 / L 2 um, the same W/L as before, in the row
+  BBBBACBBBB with no dummies: 20 fingers. A single-finger unit of W 4 um would have given 10, but the diode's and the
+  VCP sink's single fingers would end on a break beside the tail's shared drains, and the primitive refuses unequal
+  drains.
+
+| | as first drawn (b0d7104) | wide fingers (155a89c) |
+|---|---|---|
+| transistors, dummies included | 154 | 63 |
+| pair, load, top, p bias, n bias, lone | 12, 12, 52, 22, 50, 6 | 10, 8, 14, 4, 20, 7 |
+| CPU-s per simulated ms, ten OTAs at 100 kHz | CPU_BEFORE | CPU_AFTER |
+| the core, four OTAs (doc/budget.md) | 778 transistors, CORE_BEFORE CPU-s per ms | 396 transistors, CORE_AFTER CPU-s per ms |
+
+The bias mirrors' ratio errors, from `signoff sim signoff/ota.toml ota_bias --corner C --schematic` (each current
+the sum over the device's fingers, with the OTA in unity feedback at VCM, so every output sits at its working Vds):
+
+| error, % | tt | ss_hot | ff_cold | ss_cold | ff_hot |
+|---|---|---|---|---|---|
+| top source against 6 IBIAS units, first drawn | -2.38 | -1.49 | -3.36 | -3.40 | -1.59 |
+| top source against 6 IBIAS units, wide fingers | -2.87 | -2.15 | -3.72 | -3.69 | -2.28 |
+| tail against 8 VBN units, first drawn | -4.10 | -1.84 | -6.30 | -7.65 | -0.77 |
+| tail against 8 VBN units, wide fingers | -6.37 | -3.69 | -8.97 | -10.07 | -2.83 |
+| VBN feed against the IBIAS unit, first drawn | +0.56 | +0.80 | +0.38 | +0.25 | +0.89 |
+| VBN feed against the IBIAS unit, wide fingers | +0.12 | +0.27 | +0.04 | -0.00 | +0.31 |
+| VCN feed against the IBIAS unit, first drawn | +0.44 | +0.57 | +0.37 | +0.17 | +0.73 |
+| VCN feed against the IBIAS unit, wide fingers | +34.3 | +27.6 | +42.7 | +42.2 | +27.9 |
+| VCP sink against the VBN unit, first drawn | -0.07 | +1.52 | -1.57 | -2.94 | +3.08 |
+| VCP sink against the VBN unit, wide fingers | +0.74 | +2.10 | -0.60 | -1.81 | +3.46 |
+
+Both sides of the top sources read the same error within 0.05 %. The tail, whose outer fingers now stand at the
+row's ends with no dummy, carries 2 to 2.7 % less than before; the fold keeps its margin, since the top sources
+still carry 1.56 times the tail's half at ss_cold. The first drawing's figures come from a copy of ota_bias with its
+finger counts (24 top fingers a side, 4 a unit in the mirrors), run by hand on its netlist at 23:03 to 23:06 UTC.
 
 ## The positions and their loads
 
@@ -116,29 +169,41 @@ switches, servos and sources are ideal elements of the benches, not of the OTA.
 
 ## Results
 
-| row | limit | tt | ss_hot | ff_cold | ss_cold | ff_hot | worst |
+Each cell gives the OTA as first drawn, then in wide fingers.
+
+| row | limit | tt | ss_hot | ff_cold | ss_cold | ff_hot | worst, wide fingers |
 |---|---|---|---|---|---|---|---|
-| gain_vcm, dB | at least 66 | 83.50 | 84.09 | 81.18 | 82.95 | 82.78 | 81.18 at ff_cold |
-| gain_top, dB | at least 66 | 81.57 | 79.70 | 80.12 | 81.47 | 79.52 | 79.52 at ff_hot |
-| gain_bottom, dB | at least 66 | 82.76 | 83.01 | 80.44 | 82.38 | 81.85 | 80.44 at ff_cold |
-| ugf, MHz (stage A's load) | at least 3 | 4.84 | 3.50 | 6.25 | 4.79 | 4.56 | 3.50 at ss_hot |
-| phase_margin, deg (least of four) | at least 60 | 71.0 | 74.6 | 66.4 | 72.0 | 69.7 | 66.4 at ff_cold, first integrator |
-| settling, us (most of eight) | at most 4.997 | 1.44 | 1.82 | 1.17 | 1.53 | 1.39 | 1.82 at ss_hot, second integrator stepping down |
-| idd, uA | at most 5 | 3.93 | 3.96 | 3.90 | 3.89 | 3.97 | 3.97 at ff_hot |
-| vos_sigma, mV | at most 2.07 | 1.737 | | | | | 1.737 at tt |
-| swing, V | at least 0.7 | 1.21 | 1.04 | 1.30 | 1.28 | 1.10 | 1.04 at ss_hot (0.32 to 1.36 V) |
+| gain_vcm, dB | at least 66 | 83.50, 84.27 | 84.09, 84.34 | 81.18, 82.65 | 82.95, 83.92 | 82.78, 83.22 | 82.65 at ff_cold |
+| gain_top, dB | at least 66 | 81.57, 82.07 | 79.70, 79.73 | 80.12, 81.18 | 81.47, 82.20 | 79.52, 79.66 | 79.66 at ff_hot |
+| gain_bottom, dB | at least 66 | 82.76, 83.57 | 83.01, 83.07 | 80.44, 82.11 | 82.38, 83.40 | 81.85, 82.28 | 82.11 at ff_cold |
+| ugf, MHz (stage A's load) | at least 3 | 4.84, 4.72 | 3.50, 3.42 | 6.25, 6.10 | 4.79, 4.68 | 4.56, 4.45 | 3.42 at ss_hot |
+| phase_margin, deg (least of four) | at least 60 | 71.0, 72.0 | 74.6, 75.1 | 66.4, 68.2 | 72.0, 73.2 | 69.7, 70.5 | 68.2 at ff_cold, first integrator |
+| settling, us (most of eight) | at most 4.997 | 1.44, 1.43 | 1.82, 1.81 | 1.17, 1.15 | 1.53, 1.52 | 1.39, 1.38 | 1.81 at ss_hot, second integrator stepping down |
+| idd, uA | at most 5 | 3.93, 4.00 | 3.96, 4.01 | 3.90, 3.99 | 3.89, 3.99 | 3.97, 4.01 | 4.01 at ff_hot |
+| vos_sigma, mV | at most 2.07 | 1.737, 1.900 | | | | | 1.900 at tt |
+| swing, V | at least 0.7 | 1.21, 1.18 | 1.04, 1.01 | 1.30, 1.28 | 1.28, 1.25 | 1.10, 1.07 | 1.01 at ss_hot (0.35 to 1.36 V) |
 
-The loop phase margins by position (stage A, second integrator, first integrator, stage B) are 85.6, 83.3, 71.0
-and 74.8 degrees at tt and 84.5, 81.6, 66.4 and 71.0 at ff_cold. The settling times, in the same order, up then
-down, are 0.98, 0.99, 1.32, 1.44, 0.92, 0.70, 0.41 and 0.34 us at tt. At ss_hot they are 1.37, 1.38, 1.34, 1.82,
-1.09, 0.82, 0.52 and 0.37 us. The second integrator's steps are partly slew-limited: the tail's 1.93 uA moves
-7.67 U at 1.2 V/us. The
-study's OTA gain is the least of the three gain rows at each corner, and its offset sigma is the simulated one
-(doc/study.md, DR-1).
+Every row holds at every corner in both drawings. The tail carries 2 to 3 % less, so the unity-gain frequency falls
+by 2 to 2.5 % and the cascodes, at 0.52 uA, gain a little; the load's dummies are gone and its Vds rose by 0.03 V,
+which costs 0.03 V of swing at the bottom.
 
-At ss_cold and ff_hot, the two corners that DR-7 and DR-13 asked for, the ends of the range hold 81.47 and
-82.38 dB (ss_cold) and 79.52 and 81.85 dB (ff_hot). Of the five CI corners ff_hot gives the least gain at the top;
-the crossings below go lower still, to 79.48 dB at sf 125 C.
+The offset sigma rose from 1.737 to 1.900 mV at tt, and `signoff sim signoff/ota.toml ota_dc --corner C --samples
+100 --schematic` gave 1.90 mV at ss_hot and 1.94 mV at ff_cold (against 1.75 and 1.76 before). The kit's Vth
+mismatch term goes as one over the root of W L for each finger, so the same total area a device gives the same
+sigma by hand, and the rise is not in that term. Restoring one dummy a side on the pair and two on the load (`bru
+ota --set pair.dummies=2 --set load.dummies=2`, run by hand with 100 samples at tt) gave 1.81 mV, so about half the
+rise comes with the dummies taken off; the rest, from the top sources' and the bias mirrors' new rows, was not
+traced. The study's loop takes the new sigma and gains (doc/study.md).
+
+The loop phase margins by position (stage A, second integrator, first integrator, stage B) are 85.8, 83.6, 72.0
+and 75.6 degrees at tt and 84.9, 82.2, 68.2 and 72.4 at ff_cold. The settling times, in the same order, up then
+down, are 1.01, 1.02, 1.33, 1.43, 0.91, 0.71, 0.41 and 0.35 us at tt. At ss_hot they are 1.40, 1.42, 1.28, 1.81,
+1.10, 0.83, 0.53 and 0.39 us. The second integrator's steps are partly slew-limited: the tail's 1.87 uA moves
+7.67 U at 1.2 V/us. The study's OTA gain is the least of the three gain rows at each corner, and its offset sigma is
+the simulated one (doc/study.md, DR-1).
+
+At ss_cold and ff_hot, the two corners that DR-7 and DR-13 asked for, the ends of the range hold 82.20 and
+83.40 dB (ss_cold) and 79.66 and 82.28 dB (ff_hot). Of the five CI corners ff_hot gives the least gain at the top.
 
 ## Crossings outside CI
 
@@ -171,56 +236,58 @@ high.
 ## Systematic offset
 
 A sigma about the mean cannot see an offset that every sample shares (DR-12). The nominal runs of ota_dc print it,
-with each finger's drawn sa and sb: -0.022, -0.025, -0.026, -0.018 and -0.033 mV at tt, ss_hot, ff_cold, ss_cold
-and ff_hot. With every sa and sb taken out of the netlist (by hand, ngspice with signoff's header, at 0d89eb6) it
-reads -0.025, -0.025 and -0.032 mV at tt, ss_hot and ff_cold. The balanced rows leave stress under 0.01 mV. What
-is left does not come from stress; its source was not traced.
+with each finger's drawn sa and sb: -0.043, -0.050, -0.043, -0.038 and -0.056 mV at tt, ss_hot, ff_cold, ss_cold
+and ff_hot, against -0.022 to -0.033 mV as first drawn. With every sa and sb taken out of the first drawing's
+netlist (by hand, ngspice with signoff's header, at 0d89eb6) it read -0.025, -0.025 and -0.032 mV at tt, ss_hot and
+ff_cold, so the balanced rows left stress under 0.01 mV there; the wide-finger netlist was not run without sa and
+sb. The rest does not come from stress, and its source was not traced.
 
 ## Hand figures at tt
 
-From `signoff sim signoff/ota.toml ota_op --corner tt --schematic` at 0d89eb6, one side of each device:
-- input pair: gm 23.00 uS, gds 0.142 uS;
-- top source: gm 21.55 uS, gds 0.126 uS;
-- load: gm 10.45 uS, gds 0.162 uS;
-- p cascode: gm 8.45 uS, gds 0.0236 uS;
-- n cascode: gm 11.30 uS, gds 0.0786 uS.
+From `signoff sim signoff/ota.toml ota_op --corner tt --schematic` at 155a89c, one side of each device:
+- input pair: gm 22.40 uS, gds 0.138 uS;
+- top source: gm 22.09 uS, gds 0.126 uS;
+- load: gm 10.81 uS, gds 0.133 uS;
+- p cascode: gm 8.75 uS, gmb 2.09 uS, gds 0.0244 uS;
+- n cascode: gm 11.74 uS, gmb 2.52 uS, gds 0.0824 uS.
 
 | figure | by hand | simulated | ratio |
 |---|---|---|---|
-| gain | gm1 Rout. Rout is 1339 Mohm up (gm/gds of the p cascode over the top source's and the pair's gds) in parallel with 886 Mohm down (gm/gds of the n cascode over the load's gds), 533 Mohm; 23.00 uS x 533 Mohm = 12270, 81.8 dB | 83.50 dB | 1.22 in voltage |
-| unity-gain frequency | gm1 / (2 pi 3.5 U) = 23.00 uS / (2 pi 721.2 fF) = 5.08 MHz | 4.84 MHz | 0.95 |
-| current | 2 x 1.46 (top sources) + 0.25 (IBIAS diode) + 2 x 0.25 (VBN and VCN feeds) + 0.25 (VCP) = 3.93 uA; by design, 2 x 1.5 + 1.0 = 4.0 uA | 3.93 uA | 0.98 against the design |
-| offset sigma | pair 1.303 mV (the kit's Vth term, sw_mm_vth0 with the nfet's geometry factor, W 4 L 1, 4 fingers); top sources 0.845 mV times gm ratio 0.937; load 2.135 mV times 0.454; root of the sum of squares 1.807 mV | 1.737 mV | 0.96 |
+| gain | gm1 Rout. Rout is 1679 Mohm up ((gm + gmb)/gds of the p cascode over the top source's and the pair's gds) in parallel with 1305 Mohm down ((gm + gmb)/gds of the n cascode over the load's gds), 734 Mohm; 22.40 uS x 734 Mohm = 16450, 84.32 dB | 84.27 dB | 1.006 in voltage |
+| unity-gain frequency | gm1 / (2 pi 3.5 U) = 22.40 uS / (2 pi 721.2 fF) = 4.94 MHz | 4.72 MHz | 0.955 |
+| current | 2 x 1.456 (top sources) + 0.250 (IBIAS diode) + 0.250 (VBN feed) + 0.336 (VCN feed) + 0.252 (VCP) = 4.000 uA, each branch from ota_op and ota_bias | 4.002 uA | 1.000 |
+| offset sigma | pair 1.303 mV (the kit's Vth term, sw_mm_vth0 over the root of W L for each finger, W 4 L 1, 4 fingers); top sources 0.845 mV (the same 96 um2 a side as first drawn) times gm ratio 0.986; load 2.135 mV times 0.483; root of the sum of squares 1.859 mV | 1.900 mV | 0.98 |
 
-The hand gain leaves out the cascodes' body transconductance, so the hand figure reads low. ota_op prints it
-(at 7be6cc5): gmb is 2.022 uS on the p cascode and 2.467 uS on the n cascode, 0.24 and 0.22 of their gm. With
-(gm + gmb)/gds for each cascode, Rout is 1659 Mohm up and 1080 Mohm down, 654 Mohm together, and the gain
-23.00 uS x 654 Mohm = 15045, 83.55 dB, within 0.05 dB of the simulated 83.50 dB. The unity-gain frequency by hand has no output capacitance of the OTA's own
-and no second pole. The offset sigma by hand treats gm/Id as fixed and leaves out the cascodes and the bias
-mirrors, whose mismatch moves both sides alike.
+Without the cascodes' body transconductance the hand gain reads 82.56 dB, 1.7 dB low, as it did for the first
+drawing. The unity-gain frequency by hand has no output capacitance of the OTA's own and no second pole. The
+offset sigma by hand treats gm/Id as fixed and leaves out the cascodes and the bias mirrors, whose mismatch moves
+both sides alike.
 
 ## Budgets
 
-`signoff run signoff/ota.toml` took 122 s of wall time on 2 cores (taskset -c 0,1) at 0d89eb6, against 10 minutes:
-ota_ac, ota_loop and ota_settle at five corners, ota_dc at five corners and at 100 samples.
+`signoff run signoff/ota.toml` took 53 s of wall time on 2 cores (taskset -c 4,5) at 155a89c, against 122 s for the
+first drawing at 0d89eb6: ota_ac, ota_loop and ota_settle at five corners, ota_dc at five corners and at 100 samples.
 
 ## Not covered, and weaknesses
 
 1. The OTA has no layout. Every row holds the schematic only; their layout items stand in signoff/pending, and so
    does brucell:cell:ota.
-2. The cascodes and the two bias diodes are lone devices with the sa and sb of a finger drawn alone. They are no
-   primitive's cell and get no row of their own.
+2. The cascodes, the two bias diodes and the VCN feed are lone devices with the sa and sb of a finger drawn alone.
+   They are no primitive's cell and get no row of their own. The VCN feed's end stress gives it 27 to 43 % more
+   current than the IBIAS unit.
 3. The block's bias sink (its 1 uA master diode and a 0.25 uA output for each OTA) is a current source in every
-   bench. Its mismatch and its output resistance are not simulated.
-4. The unity-gain frequency with the second integrator's 7.67 U is 1.62 MHz at ss_hot, under the study's 3 MHz,
-   which the ugf row reads with stage A's load. The settling row runs that position (1.82 us, ss_hot).
+   OTA bench. The block's own mirror is simulated in the core (doc/wien.md), not here.
+4. The unity-gain frequency with the second integrator's 7.67 U was 1.62 MHz at ss_hot as first drawn (by hand), under
+   the study's 3 MHz, which the ugf row reads with stage A's load. The settling row runs that position (1.81 us,
+   ss_hot).
 5. The first integrator and stage B need 1 U of compensation each at their outputs. Without them their loop phase
-   margin is 54.7 to 55.8 degrees at ff_cold. The block must draw both units.
+   margin was 54.7 to 55.8 degrees at ff_cold as first drawn. The block draws both units.
 6. The summing node carries 63 fF of the pair's gate a side, against the study's 20 fF, and the sampled-data model
    does not include it.
 7. No row reads noise, supply rejection, common-mode rejection, slew rate or the input common-mode range. The
    inputs stay at VCM in every bench.
 8. Monte Carlo runs only for the offset, at tt in the sign-off. At the other four corners `signoff sim ... ota_dc
-   --samples 100` gave 1.75 (ss_hot), 1.76 (ff_cold), 1.77 (ss_cold) and 1.73 (ff_hot) mV at dfc215d, by hand. The
-   gain, the swing, the margins and the settling are not run with mismatch.
+   --samples 100` gave 1.90 (ss_hot), 1.94 (ff_cold), 1.96 (ss_cold) and 1.88 (ff_hot) mV at 155a89c, by hand, against
+   1.75, 1.76, 1.77 and 1.73 mV as first drawn (dfc215d). The limit of 2.07 mV is read at tt only, and ss_cold comes
+   within 0.11 mV of it. The gain, the swing, the margins and the settling are not run with mismatch.
 9. The swing reads in 10 mV steps, so its ends are known to 10 mV.

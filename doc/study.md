@@ -9,8 +9,10 @@ the numbers that the OTA and limiter issues take from it.
 
 Every table below was printed by `.venv/bin/python -m brucell.sizing.study SECTION` at commit 6d386b1 on
 2026-12-24, on the 8-core machine; the section is named under each heading. The sections mc, mc_ref, mc_raw,
-mc_vcm and startup_mc were run again at commit a61557f on 2026-12-24 (`taskset -c 2-7`, one process a section),
-when the loop took the simulated OTA (doc/ota.md); their tables and words below are from that run. Each run
+mc_vcm and startup_mc were run again after the OTA was redrawn in wide fingers, on the working tree of commit
+155a89c with the study's OTA constants of that OTA (23:28 to 23:32 UTC on 2026-12-24, `taskset -c 2`, the sections
+one after another); their tables and words below are from that run. The trim search of that tree measures the code
+beside the predicted one only past half a step of the law. Each run
 starts from the loop's DC operating point with its offsets, and then from an orbit of 400 mVpp or from a kick on
 VOUT.
 
@@ -169,8 +171,8 @@ with the least margin at ss_hot.
 ## DR-1: 40 samples
 
 Sections mc and mc_ref: 40 samples with seed 7 at each CI corner, with the OTA as simulated on its schematic
-(signoff/ota.toml at dfc215d): at each corner the least of its gains at VCM and VCM +- 0.35 V (81.57 dB at tt,
-79.70 dB at ss_hot, 80.12 dB at ff_cold) and its offset sigma from 100 samples (1.737, 1.75 and 1.76 mV, from
+(signoff/ota.toml at 155a89c): at each corner the least of its gains at VCM and VCM +- 0.35 V (82.07 dB at tt,
+79.73 dB at ss_hot, 81.18 dB at ff_cold) and its offset sigma from 100 samples (1.900, 1.90 and 1.94 mV, from
 `signoff run` at tt and `signoff sim signoff/ota.toml ota_dc --corner C --samples 100` at the others). Every
 OTA's offset, and every comparator's residual offset after cancelling at 1 mV sigma, is its own draw (seed 8):
 the high and the low peak tracker, the peak-to-peak comparator and both limiter comparators. Each draw runs
@@ -182,30 +184,32 @@ lowest held value over 24 periods; the fundamental is the sine fit's.
 
 | mismatch | corner | offsets | vpp, mV | fundamental, mVpp | THD, dBc | f0 error, mid code | trimmed f0 error | amplitude code |
 |---|---|---|---|---|---|---|---|---|
-| kit library, 0.046 % a unit | tt | as drawn | 402.1 to 416.6 | 396.5 to 403.0 | -48.4 to -47.2 | -0.061 to +0.141 % | -0.062 to +0.139 % | 64 to 72 |
-| kit library, 0.046 % a unit | tt | turned over | 402.9 to 417.5 | 397.1 to 403.3 | -48.1 to -47.1 | -0.062 to +0.140 % | -0.061 to +0.144 % | 65 to 72 |
-| kit library, 0.046 % a unit | ss_hot | as drawn | 404.8 to 413.9 | 395.9 to 404.3 | -48.6 to -46.8 | -0.293 to -0.095 % | -0.295 to -0.092 % | 64 to 72 |
-| kit library, 0.046 % a unit | ss_hot | turned over | 404.4 to 415.5 | 396.5 to 403.3 | -48.5 to -46.5 | -0.292 to -0.087 % | -0.290 to -0.090 % | 64 to 73 |
-| kit library, 0.046 % a unit | ff_cold | as drawn | 403.9 to 415.0 | 397.1 to 403.8 | -48.4 to -47.2 | +0.171 to +0.373 % | +0.172 to +0.371 % | 65 to 72 |
-| kit library, 0.046 % a unit | ff_cold | turned over | 403.3 to 415.5 | 396.3 to 402.6 | -48.4 to -46.9 | +0.168 to +0.374 % | +0.172 to +0.371 % | 65 to 72 |
-| libs.ref, 0.28 % a unit | tt | as drawn | 403.3 to 414.3 | 396.2 to 402.5 | -48.3 to -46.9 | -0.447 to +0.745 % | -0.447 to +0.468 % | 55 to 81 |
-| libs.ref, 0.28 % a unit | tt | turned over | 404.1 to 417.2 | 397.5 to 403.1 | -48.0 to -46.8 | -0.446 to +0.746 % | -0.446 to +0.469 % | 55 to 81 |
-| libs.ref, 0.28 % a unit | ss_hot | as drawn | 404.8 to 417.0 | 396.2 to 403.3 | -48.8 to -46.8 | -0.675 to +0.509 % | -0.513 to +0.444 % | 55 to 81 |
-| libs.ref, 0.28 % a unit | ss_hot | turned over | 403.0 to 413.8 | 396.3 to 404.4 | -48.4 to -47.0 | -0.678 to +0.510 % | -0.508 to +0.443 % | 55 to 82 |
-| libs.ref, 0.28 % a unit | ff_cold | as drawn | 405.2 to 417.9 | 397.2 to 403.0 | -48.7 to -46.7 | -0.217 to +0.979 % | -0.454 to +0.486 % | 55 to 81 |
-| libs.ref, 0.28 % a unit | ff_cold | turned over | 405.5 to 414.7 | 395.9 to 403.6 | -48.6 to -46.8 | -0.213 to +0.980 % | -0.459 to +0.481 % | 55 to 82 |
+| kit library, 0.046 % a unit | tt | as drawn | 404.3 to 415.0 | 396.8 to 403.6 | -48.1 to -46.5 | -0.060 to +0.143 % | -0.063 to +0.143 % | 64 to 72 |
+| kit library, 0.046 % a unit | tt | turned over | 403.1 to 416.4 | 397.0 to 404.1 | -48.0 to -47.1 | -0.059 to +0.142 % | -0.059 to +0.142 % | 64 to 72 |
+| kit library, 0.046 % a unit | ss_hot | as drawn | 404.7 to 414.0 | 397.4 to 403.9 | -48.5 to -46.7 | -0.294 to -0.094 % | -0.294 to -0.093 % | 64 to 72 |
+| kit library, 0.046 % a unit | ss_hot | turned over | 405.0 to 415.5 | 396.6 to 403.3 | -48.4 to -46.9 | -0.290 to -0.093 % | -0.290 to -0.093 % | 65 to 73 |
+| kit library, 0.046 % a unit | ff_cold | as drawn | 403.1 to 416.4 | 397.5 to 404.3 | -48.3 to -46.7 | +0.171 to +0.372 % | +0.172 to +0.376 % | 64 to 72 |
+| kit library, 0.046 % a unit | ff_cold | turned over | 402.8 to 417.5 | 396.7 to 402.9 | -48.0 to -46.7 | +0.169 to +0.377 % | +0.172 to +0.374 % | 65 to 73 |
+| libs.ref, 0.28 % a unit | tt | as drawn | 401.5 to 417.6 | 396.9 to 403.3 | -48.1 to -47.0 | -0.446 to +0.744 % | -0.449 to +0.470 % | 54 to 81 |
+| libs.ref, 0.28 % a unit | tt | turned over | 403.1 to 417.4 | 396.3 to 402.9 | -48.1 to -47.0 | -0.447 to +0.746 % | -0.446 to +0.471 % | 55 to 81 |
+| libs.ref, 0.28 % a unit | ss_hot | as drawn | 404.6 to 416.8 | 397.0 to 403.2 | -48.5 to -46.8 | -0.681 to +0.515 % | -0.512 to +0.443 % | 55 to 81 |
+| libs.ref, 0.28 % a unit | ss_hot | turned over | 404.4 to 415.0 | 396.8 to 403.8 | -48.4 to -46.9 | -0.680 to +0.511 % | -0.459 to +0.508 % | 55 to 82 |
+| libs.ref, 0.28 % a unit | ff_cold | as drawn | 402.0 to 419.0 | 396.2 to 402.1 | -48.4 to -46.7 | -0.215 to +0.982 % | -0.453 to +0.487 % | 54 to 81 |
+| libs.ref, 0.28 % a unit | ff_cold | turned over | 404.2 to 416.2 | 396.5 to 402.7 | -48.4 to -46.9 | -0.217 to +0.986 % | -0.456 to +0.488 % | 55 to 82 |
 
 Both draws hold 240 of 240 runs (40 samples, three corners, two polarities) within 340 to 460 mVpp at -45 dBc or
-better; the largest OTA output is 237 mV from VCM. Each section took 205 to 209 s of wall time, with five sections
-running at once on six cores. Against the
-first run at 6d386b1 (66 dB OTAs, 2.07 mV offsets, one polarity) the mid-code f0 error moved by up to +0.05 %,
-the gain error of the stages being smaller, and the amplitude codes moved down by 3 to 4.
+better; the largest OTA output is 241 mV from VCM. The two sections took about 4 minutes of wall time together on
+one core. Against the OTA as first drawn (a61557f: 1.74 mV of offset sigma and 0.3 to 1 dB less gain) the ranges
+moved by under 3 mVpp, 0.4 dB and 0.03 % of f0, and the amplitude codes by one. Against the first run at 6d386b1
+(66 dB OTAs, 2.07 mV offsets, one polarity) the mid-code f0 error moved by up to +0.05 %, the gain error of the
+stages being smaller, and the amplitude codes moved down by 3 to 4.
 
 Two draws show what the fixes are for. Section mc_raw leaves the comparators' offsets as drawn (a pair of
 0.5 x 0.5 um nfets, 18.9 mV sigma with the kit's geometry factor) with the libs.ref mismatch at tt: 34 of 80 runs
-hold, and the worst holds 1035 mVpp. Section mc_vcm puts the limiter's thresholds about VCM instead of the wave's
+hold, and the worst holds 1052 mVpp (1035 with the OTA as first drawn). Section mc_vcm puts the limiter's thresholds about VCM instead of the wave's
 centre: the OTA offsets move VOUT's mean (16 mV for 4 mV on stage A, section offsets), one threshold is crossed far
-more than the other, and 25 of 80 runs fall between -45 and -42.7 dBc (55 of 80 hold), with vpp up to 440 mV.
+more than the other, and 54 of 80 runs hold (55 of 80 with the OTA as first drawn), the rest between -45 and
+-43.2 dBc, with vpp up to 460.6 mV.
 
 ## DR-9 and DR-11: offsets in the sensor
 
@@ -273,38 +277,38 @@ Section startup_mc runs the 40 samples of each DR-1 draw, with their offsets in 
 
 | mismatch | corner | offsets | kick on VOUT | peak after RSTN, mVpp | settle_ms | final vpp, mV |
 |---|---|---|---|---|---|---|
-| lib | tt | as drawn | 1 mV | 404 to 440 | 8.8 to 14.4 | 398 to 406 |
-| lib | tt | turned over | 1 mV | 406 to 451 | 8.8 to 13.6 | 397 to 404 |
-| lib | tt | as drawn | 5 mV | 405 to 447 | 6.4 to 10.4 | 396 to 405 |
-| lib | tt | turned over | 5 mV | 407 to 503 | 6.4 to 14.4 | 397 to 405 |
-| lib | ss_hot | as drawn | 1 mV | 405 to 449 | 8.8 to 13.6 | 398 to 404 |
-| lib | ss_hot | turned over | 1 mV | 406 to 446 | 8.8 to 14.4 | 396 to 406 |
-| lib | ss_hot | as drawn | 5 mV | 405 to 456 | 6.4 to 7.2 | 398 to 406 |
-| lib | ss_hot | turned over | 5 mV | 406 to 472 | 6.4 to 12.0 | 396 to 404 |
-| lib | ff_cold | as drawn | 1 mV | 406 to 438 | 8.8 to 14.4 | 396 to 404 |
-| lib | ff_cold | turned over | 1 mV | 404 to 450 | 8.8 to 13.6 | 394 to 406 |
-| lib | ff_cold | as drawn | 5 mV | 405 to 449 | 6.4 to 11.2 | 397 to 405 |
-| lib | ff_cold | turned over | 5 mV | 407 to 502 | 6.4 to 13.6 | 396 to 405 |
-| ref | tt | as drawn | 1 mV | 407 to 436 | 7.2 to 14.4 | 397 to 404 |
-| ref | tt | turned over | 1 mV | 407 to 454 | 7.2 to 16.0 | 397 to 404 |
-| ref | tt | as drawn | 5 mV | 408 to 497 | 5.6 to 12.8 | 397 to 404 |
-| ref | tt | turned over | 5 mV | 406 to 448 | 4.8 to 12.8 | 397 to 405 |
-| ref | ss_hot | as drawn | 1 mV | 406 to 444 | 7.2 to 14.4 | 395 to 404 |
+| lib | tt | as drawn | 1 mV | 405 to 441 | 8.8 to 14.4 | 397 to 404 |
+| lib | tt | turned over | 1 mV | 406 to 451 | 8.8 to 14.4 | 397 to 404 |
+| lib | tt | as drawn | 5 mV | 405 to 447 | 6.4 to 10.4 | 396 to 404 |
+| lib | tt | turned over | 5 mV | 405 to 454 | 6.4 to 9.6 | 396 to 404 |
+| lib | ss_hot | as drawn | 1 mV | 404 to 449 | 8.8 to 13.6 | 398 to 404 |
+| lib | ss_hot | turned over | 1 mV | 407 to 446 | 8.8 to 14.4 | 397 to 405 |
+| lib | ss_hot | as drawn | 5 mV | 404 to 456 | 6.4 to 7.2 | 397 to 406 |
+| lib | ss_hot | turned over | 5 mV | 406 to 472 | 6.4 to 12.0 | 396 to 405 |
+| lib | ff_cold | as drawn | 1 mV | 406 to 442 | 8.8 to 14.4 | 396 to 404 |
+| lib | ff_cold | turned over | 1 mV | 405 to 435 | 8.8 to 14.4 | 397 to 404 |
+| lib | ff_cold | as drawn | 5 mV | 407 to 448 | 6.4 to 10.4 | 398 to 405 |
+| lib | ff_cold | turned over | 5 mV | 407 to 456 | 6.4 to 10.4 | 397 to 404 |
+| ref | tt | as drawn | 1 mV | 405 to 435 | 7.2 to 14.4 | 397 to 404 |
+| ref | tt | turned over | 1 mV | 407 to 436 | 7.2 to 15.2 | 396 to 404 |
+| ref | tt | as drawn | 5 mV | 403 to 499 | 5.6 to 12.8 | 396 to 404 |
+| ref | tt | turned over | 5 mV | 407 to 449 | 4.8 to 12.8 | 396 to 404 |
+| ref | ss_hot | as drawn | 1 mV | 408 to 445 | 7.2 to 14.4 | 397 to 405 |
 | ref | ss_hot | turned over | 1 mV | 405 to 441 | 7.2 to 14.4 | 397 to 405 |
-| ref | ss_hot | as drawn | 5 mV | 406 to 486 | 5.6 to 12.8 | 397 to 404 |
-| ref | ss_hot | turned over | 5 mV | 405 to 460 | 4.8 to 12.8 | 397 to 404 |
-| ref | ff_cold | as drawn | 1 mV | 406 to 436 | 7.2 to 15.2 | 397 to 405 |
-| ref | ff_cold | turned over | 1 mV | 405 to 433 | 7.2 to 16.0 | 397 to 406 |
-| ref | ff_cold | as drawn | 5 mV | 407 to 479 | 5.6 to 12.8 | 397 to 405 |
-| ref | ff_cold | turned over | 5 mV | 405 to 447 | 4.8 to 12.8 | 397 to 405 |
+| ref | ss_hot | as drawn | 5 mV | 407 to 486 | 5.6 to 12.8 | 397 to 405 |
+| ref | ss_hot | turned over | 5 mV | 405 to 460 | 4.8 to 12.8 | 397 to 405 |
+| ref | ff_cold | as drawn | 1 mV | 407 to 437 | 7.2 to 15.2 | 397 to 405 |
+| ref | ff_cold | turned over | 1 mV | 406 to 431 | 7.2 to 16.0 | 396 to 406 |
+| ref | ff_cold | as drawn | 5 mV | 407 to 481 | 5.6 to 14.4 | 398 to 405 |
+| ref | ff_cold | turned over | 5 mV | 406 to 448 | 4.8 to 12.8 | 397 to 406 |
 
 Without the hold and the arrival cut, the count winds up while VOUT grows, VOUT clips at the model's VCM +- 0.6 V,
 and it stays outside 340 to 460 mVpp for 53 to 60 ms. With them, from 1 mV on the nominal capacitors, the peak
 after RSTN is at most 430 mVpp and the worst settle_ms is 20.0 ms, at the low tail. Over the 40 samples with their
-offsets in both polarities, from 1 mV the peak stays within 454 mVpp and settle_ms within 16.0 ms. From 5 mV the
-peak reaches 503 mVpp (kit library, tt, turned over) and 497 mVpp (libs.ref, tt, as drawn), up to 43 mV over
-460, before every run settles within 14.4 ms; the first run at 6d386b1, one polarity and 2.07 mV offsets, peaked at
-469 mVpp. We keep that as a weakness of the arrival cut, now larger: it reads the two crossings at the wave's
+offsets in both polarities, from 1 mV the peak stays within 451 mVpp and settle_ms within 16.0 ms. From 5 mV the
+peak reaches 472 mVpp (kit library, ss_hot, turned over) and 499 mVpp (libs.ref, tt, as drawn), up to 39 mV over
+460, before every run settles within 14.4 ms; with the OTA as first drawn it reached 503 and 497 mVpp, and the first
+run at 6d386b1, one polarity and 2.07 mV offsets, peaked at 469 mVpp. We keep that as a weakness of the arrival cut, now larger: it reads the two crossings at the wave's
 peaks, so its estimate of the excess is off by up to half a period of growth, and a few mV of offset on the
 trackers move those crossings.
 

@@ -1,12 +1,27 @@
 # The oscillator core
 
 The core is the switched-capacitor Wien-bridge oscillator of doc/study.md at transistor level, without its
-amplitude loop: a band-pass selector of two integrators, a gain stage of two OTAs, the switches, a clock generator,
-the trim bank, the bias sinks and VCM. `bru block wien --ratio 10 --n 3 --trim 4` writes its schematic to
-build/spice/wien.spice from schematics/wien.spice.j2, and `brucell.block("wien", ratio=10, n=3, trim=4)` returns it
-in memory. Every part is a subcircuit that the layout will mirror; the layout comes later (brucell:cell:wien).
-The loop input branch stands at its mid-code value, 1 U, and nothing holds the amplitude, so only f0 and the
-trim are judged here (DR-19).
+amplitude loop: a band-pass selector of two integrators, a gain stage of two OTAs, the loop input branch, the
+switches, a clock generator, the trim bank, the bias sinks and VCM. `bru block wien --ratio 10 --n 3 --trim 4`
+writes it from schematics/wien.spice.j2 as three cells, each a netlist of its own in build/spice with the
+subcircuits and kit cells that it uses, and `brucell.block("wien", ratio=10, n=3, trim=4)` returns them in memory.
+Every part is a subcircuit that the layout will mirror; the layout comes later (brucell:cell:wien). The loop input
+branch stands at its mid-code value, 1 U, and nothing holds the amplitude, so only f0 and the trim are judged here
+(DR-19).
+
+## Cells
+
+| cell | holds | transistors | MIM units |
+|---|---|---|---|
+| fsel | both integrators, their OTAs, switches and compensation, the trim bank and its inverters | 174 | 38 |
+| wien_core | fsel, the loop input branch, stages A and B, the clock generator, the bias mirror and VCM | 396 | 67 |
+| wien | wien_core; the amplitude loop joins it in the next step | 396 | 67 |
+
+fsel is the cell that `bru guard --around fsel --kind ptap` will ring once it has a layout. Its ports are O1 and O2
+(the integrators' outputs), S2 (the second integrator's summing node, where the loop input branch of wien_core
+joins), TRIM0 to TRIM3, VCM, the eight clock phases, IB1 and IB2 (the OTAs' bias pins), VDD and VSS. The trim sweep,
+the loop gain and the check of the f0 fault run on wien_core, and the check of the trim fault on fsel; the osc
+bench, which gives the specification's rows, runs on wien.
 
 ## Ports
 
@@ -18,8 +33,8 @@ trim are judged here (DR-19).
 | TRIM0 to TRIM3 | in | trim code, TRIM0 its least bit; code 8 is mid |
 | VOUT | out | the output, 400 mVpp about VCM, held through both phases |
 
-The labelled state nets that a bench sets with `.ic` are O1 (first integrator), O2 (selector), OA (stage A) and
-VOUT.
+wien_core and wien have these ports. The state nets that a bench sets with `.ic` are O1 (first integrator), O2
+(selector), OA (stage A) and VOUT, nets of wien_core; a bench on wien reaches them through its instance XCORE.
 
 ## Capacitors
 
@@ -88,8 +103,13 @@ we ran.
 
 ## Bias and VCM
 
-IBIAS feeds the diode of a 4:1:1:1:1 nfet mirror drawn by the mirror primitive (W 1 um, L 4 um, four fingers a
-unit, two dummies a side); each output sinks 0.25 uA out of one OTA's IBIAS pin.
+IBIAS feeds the diode of a 4:1:1:1:1 nfet mirror drawn by the mirror primitive in units of two fingers of W 2 um,
+L 4 um, in the row BAACDAAE with a dummy at each end (18 transistors, the cell mirror_bias of signoff/prims.toml); each
+output sinks 0.25 uA out of one OTA's IBIAS pin. It was first four fingers of W 1 um a unit in common centroid with
+two dummies a side (36). With its outputs held at 0.74 V, where an OTA's IBIAS pin sits at tt, the outputs read
++0.35, +1.98, +1.98 and +0.35 % against a quarter of the input (+1.45, +1.33, +1.11 and +0.55 % as first drawn);
+the outputs stand 0.19 V above the diode, which gives most of it. These are ngspice runs by hand at tt with
+signoff's header on the mirror's subcircuit alone (23:43 UTC); the core's runs carry the mirror as drawn.
 
 VCM comes from two nfet diodes in series from VDD to VSS, W 1 um and L 2 um on top, W 1 um and L 8 um below: the
 upper one's source sits at VCM, which raises its Vth, so it is the shorter. At 27 C VCM is 0.897, 0.891 and
@@ -101,28 +121,35 @@ A pair of equal pfet diodes on wells of their own was the first choice, since it
 Vsg = 0.9 V the kit's pfet_01v8 of L 4 um runs in weak inversion (11 nA at tt), its output resistance was 2.7 Mohm,
 and VCM at the read instants spread over 11 mV with the signal.
 
-## The freq bench
+## The osc bench
 
-brucell/freq.py drives ngspice through its shared library (brucell/ngspice.py), so the netlist is read once and
-the whole search is one continuous transient; signoff runs it as the command bench `.venv/bin/python
-benches/freq.py` once for each corner and sample.
+brucell/osc.py drives ngspice through its shared library (brucell/ngspice.py), so the netlist is read once and
+the whole search is one continuous transient; signoff runs it on wien as the command bench `.venv/bin/python
+benches/run.py osc --cell wien` once for each corner and sample. The amplitude, THD and current join it with the
+amplitude loop; until then it prints what the freq bench of the core printed, and the locked rows read
+osc.f0_err_pct and osc.trim_err_pct.
 
 1. The block starts on the orbit: `.ic` puts O1 at VCM, O2 at VCM + 66.7 mV, OA at VCM - 200 mV and VOUT at
    VCM + 200 mV (400 mVpp), with the trim code at 8.
 2. After 10 warm-up clocks it runs ceil(3 / (0.9 f0 T)) clocks, f0 from the trim law at the run's capacitor
    corner: three periods even if f0 is 10 % low. VOUT is read at the end of each phase (4.9 and 9.9 us into each
    clock). f0 comes from brucell/measure.py's sine fit of the phase 2 reads (f0_hz, f0_err_pct against 1591.55 Hz).
-3. brucell/trim.py's search then asks for f0 at the codes it wants; each code is set by `alter` on the TRIM
-   sources, followed by 10 warm-up clocks and a window as above. It prints code and trim_err_pct.
+3. brucell/trim.py's search predicts the code from the law. Where the predicted code is mid code, the window just
+   read stands; otherwise the code is set by `alter` on the TRIM sources, followed by 10 warm-up clocks and a window
+   as above. The code beside it is measured only where the predicted code's error exceeds half of the law's step
+   toward it, and the nearer of the two is kept. It prints code and trim_err_pct.
 4. hold_step_mv is the largest change of VOUT from the end of phase 1 to the end of the phase 2 that holds it, over
    every window. The amplitude at the first and the last window and their drift are printed and not judged
    (DR-19), and so are the VCM ripple (its peak-to-peak over the first window) and the spread of VCM at the read
    instants.
 
-A dead loop gives a fit under 1 mV: the bench prints f0_hz = 0, f0_err_pct = -100 and trim_err_pct = -100 and
-ends normally, so the row fails. A window that holds fewer than three periods is lengthened by half, twice, and
-then counts as dead. A failure of ngspice or of the reading ends the bench with exit status 1, which voids the
-run.
+Where VOUT does not oscillate (its fitted fundamental under 1 mV), or is no sine that the fit can follow (the fit
+leaves its band, or finds fewer than 8 samples a period), the bench prints f0_hz = 0, f0_err_pct = -100,
+trim_f0_hz = 0 and trim_err_pct = -100, says why in a note line of its log, and ends normally, so the rows fail and
+a fault is caught. A window that holds fewer than three periods is lengthened by half, twice, and then counts as
+dead. tests/test_osc.py runs both cases on stand-ins (tests/cases/wien_dead.spice, whose VOUT sits at VCM, and
+wien_nosine.spice, whose VOUT is a square wave of four clocks). A failure of ngspice or of the reading ends the bench
+with exit status 1, which voids the run.
 
 The deck sets `.option rshunt=1e15`, so that the DC solution can see the nodes that only capacitors hold, and
 `xmu=0.3`. With the trapezoidal rule's default (0.5) ngspice left a ringing of about 0.3 mV from one time step to
@@ -133,62 +160,63 @@ tt on 150 clocks.
 
 ## Results
 
-From the sign-off of signoff/wien.toml in CI on a fresh clone of commit f5ba1d0 (`taskset -c 2,3 bash .ci/run`,
-17:15 UTC on 2026-12-24, beside a second CI and the crossings on the other cores): every schematic item of
-f0_untrimmed, f0_trimmed and their _mc rows met and the goals on hold_step, nonoverlap, trim_lsb and loop_phase
-met. The figures of the freq bench:
+From `taskset -c 0,1 signoff run signoff/wien.toml` at commit 155a89c, 23:23 to 23:35 UTC on 2026-12-24, beside the
+crossings and other runs on the other cores (SIGNOFF OPEN in 12 min 13 s): every schematic item of f0_untrimmed,
+f0_trimmed and their _mc rows met, the goals on hold_step, nonoverlap, trim_lsb and loop_phase met, and both faults
+caught by their own checks. The figures of the osc bench:
 
 | figure | tt | ss_hot | ff_cold | sample 1 | sample 2 | sample 3 | limit |
 |---|---|---|---|---|---|---|---|
-| f0 at code 8, Hz | 1591.85 | 1588.24 | 1595.39 | 1590.23 | 1592.53 | 1591.78 | |
-| f0_err_pct | +0.019 | -0.208 | +0.241 | -0.083 | +0.062 | +0.014 | -5 to 5 |
-| code | 8 | 8 | 8 | 8 | 8 | 8 | |
-| codes measured | 8, 9 | 8, 7 | 8, 9 | 8, 7 | 8, 9 | 8, 9 | |
-| trim_err_pct | +0.019 | -0.208 | +0.241 | -0.083 | +0.062 | +0.014 | -1 to 1 |
-| hold_step_mv | 0.635 | 0.395 | 0.841 | 0.620 | 0.592 | 0.631 | at most 2 |
-| nonoverlap_ns | 4.20 | 8.93 | 3.80 | 4.08 | 4.18 | 4.00 | at least 2 at ff_cold |
-| VOUT, first window, mVpp | 400.9 | 329.8 | 402.1 | 406.0 | 420.5 | 426.7 | |
-| amplitude drift over the run, % | -3.9 | +0.05 | -4.7 | -0.1 | -5.0 | -6.4 | printed only |
-| VCM ripple, mV peak to peak | 23.7 | 20.1 | 22.2 | 23.5 | 24.5 | 24.6 | printed only |
-| VCM at the read instants, spread, mV | 2e-5 | 5e-5 | 2e-5 | 2e-5 | 1e-5 | 2e-5 | printed only |
-| simulated ms | 4.42 | 4.38 | 4.40 | 4.38 | 4.42 | 4.42 | |
-| CPU-s | 329 | 306 | 309 | 324 | 348 | 328 | |
+| f0 at code 8, Hz | 1591.85 | 1588.24 | 1595.44 | 1590.56 | 1591.52 | 1592.28 | |
+| f0_err_pct | +0.019 | -0.208 | +0.244 | -0.062 | -0.002 | +0.046 | -5 to 5 |
+| code, codes measured | 8; 8 | 8; 8 | 8; 8 | 8; 8 | 8; 8 | 8; 8 | |
+| trim_err_pct | +0.019 | -0.208 | +0.244 | -0.062 | -0.002 | +0.046 | -1 to 1 |
+| hold_step_mv | 0.635 | 0.384 | 0.841 | 0.576 | 0.551 | 0.663 | at most 2 |
+| nonoverlap_ns | 4.20 | 8.93 | 3.80 | 4.09 | 4.18 | 4.00 | at least 2 at ff_cold |
+| VOUT, first window, mVpp | 401.1 | 330.1 | 402.4 | 403.9 | 411.2 | 402.6 | |
+| VCM ripple, mV peak to peak | 23.5 | 20.1 | 22.1 | 23.6 | 24.0 | 23.5 | printed only |
+| VCM at the read instants, spread, mV | 1e-5 | 4e-5 | 2e-5 | 1e-5 | 1e-5 | 1e-5 | printed only |
+| simulated ms | 2.20 | 2.20 | 2.19 | 2.20 | 2.20 | 2.20 | |
+| CPU-s | 70 | 67 | 86 | 87 | 81 | 79 | |
 
-At each corner the block lands within a third of a trim step of the target at mid code, so the search keeps code
-8, and the trimmed error equals the untrimmed one. f0 steps by -0.99 % from code 8 to 9 and by +1.03 % from 8 to 7,
-as the law gives. The three samples move f0 by up to 0.15 % from the kit's MIM mismatch; the OTAs' offsets shift
-only the DC levels. At ss_hot the orbit started at 400 mVpp settles at 330 mVpp within the warm-up and then holds;
-at tt and ff_cold it decays by 4 to 5 % over the run, the finite OTA gain's damping.
+At each corner the block lands within a fifth of a trim step of the target at mid code, so the search measures mid
+code alone and the trimmed error equals the untrimmed one; the core of b0d7104 needed a second window at each run
+(codes 8 and 9, or 8 and 7), 4.4 ms against 2.2 ms. The OTA in wide fingers moved f0 at tt, ss_hot and ff_cold by
+under 0.004 % of f0 against the core of f5ba1d0 (+0.019, -0.208 and +0.241 %). The three samples move f0 by up to
+0.11 % from the kit's MIM mismatch; they are not the draws of f5ba1d0, since the OTA's new fingers change the order
+of the draws. At ss_hot the orbit started at 400 mVpp settles at 330 mVpp within the warm-up and then holds.
 
-The same bench on the nine-cell clock line (sign-off at 93ff9ee, 15:23 to 15:55 UTC, and CI at 45e3ace) gave the
-same f0, code and hold step at tt, ss_hot and ff_cold to the digits above, non-overlaps of 2.52, 2.83 and 2.18 ns,
-and 484 to 773 CPU-s a run. The samples differ because the clock line's seven MIM units draw mismatch of their
-own, which moves the draws of every later capacitor.
+The same bench on the nine-cell clock line (sign-off at 93ff9ee) and on the first drawing of the OTA (CI at
+f5ba1d0) gave the same f0, code and hold step at tt, ss_hot and ff_cold within 0.004 % and 0.02 mV.
 
 ## The trim sweep
 
-brucell/trimsweep.py runs the freq bench's windows on one continuous run started on the orbit: code 8, then 0, 1,
-2, 4 and 15, each after 10 warm-up clocks and over three periods or more. Each bit's step is f0 with the bit alone
-set against f0 at code 0, set beside the same step of the trim law. The own row trim_lsb holds the bit farthest
-from the law within 1 % of its step, at tt: the kit's MIM mismatch gives one Ut 0.32 % at 3 sigma and the larger
-bits less, and a bit that does nothing reads -100 %.
+brucell/trimsweep.py runs the osc bench's windows on wien_core, on one continuous run started on the orbit: code 8,
+then 0, 1, 2, 4 and 15, each after 10 warm-up clocks and over three periods or more. Each bit's step is f0 with the
+bit alone set against f0 at code 0, set beside the same step of the trim law. The own row trim_lsb holds the bit
+farthest from the law within 1 % of its step, at tt: the kit's MIM mismatch gives one Ut 0.32 % at 3 sigma and the
+larger bits less, and a bit that does nothing reads -100 %.
 
 | figure | bit 0 | bit 1 | bit 2 | bit 3 |
 |---|---|---|---|---|
-| f0 with the bit alone, Hz | 1716.59 | 1696.98 | 1659.68 | 1591.85 |
-| step from code 0, % | -1.1764 | -2.3055 | -4.4528 | -8.3579 |
+| f0 with the bit alone, Hz | 1716.61 | 1697.00 | 1659.70 | 1591.85 |
+| step from code 0, % | -1.1763 | -2.3052 | -4.4522 | -8.3584 |
 | step of the trim law, % | -1.1712 | -2.3021 | -4.4522 | -8.3582 |
-| step against the law's, % of the step | +0.445 | +0.148 | +0.014 | -0.004 |
+| step against the law's, % of the step | +0.439 | +0.136 | -0.001 | +0.002 |
+| capacitance step against 2^k Ut, % of the step (`make check-trim`) | -0.010 | -0.011 | -0.011 | -0.011 |
 
-f0 at code 0 is 1737.03 Hz (+9.14 %) and at code 15 1490.78 Hz (-6.33 %), so the trim spans -6.3 to +9.1 % about
-the target. Run at tt in the same CI run: 12.79 simulated ms, 977 CPU-s. The amplitude falls from 199 to 160 mV
-peak over the run, because every change of code scales O2 by the ratio of the old and the new capacitance and
-nothing restores it. Bit 0 reads 0.005 % of f0 away from the law, which is more than its mismatch alone allows
-(W-7). On the behavioural model the bench reads every step within 2e-5 % of the law.
+f0 at code 0 is 1737.04 Hz (+9.14 %) and at code 15 1490.78 Hz (-6.33 %), so the trim spans -6.3 to +9.1 % about
+the target. Run at tt in the sign-off at 155a89c: 12.79 simulated ms, 414 CPU-s (977 on the first drawing of the
+OTA). The amplitude falls from 199 to 161 mV peak over the run, because every change of code scales O2 by the ratio
+of the old and the new capacitance and nothing restores it. Bit 0 reads 0.005 % of f0 away from the law, which is
+more than its mismatch alone allows (W-7). The last line is the check behind the fault trim_switch_open (below): it
+measures each bank's capacitance through its switches with the clock stopped and finds every step within 0.011 % of
+the kit's law, so the 0.44 % of bit 0 in the sweep does not come from the capacitors, nor from the switches that
+connect them. On the behavioural model the bench reads every step within 2e-5 % of the law.
 
 ## The loop gain
 
-brucell/loopgain.py breaks the loop at stage A's input. It rewrites the block's top as wien_open, whose stage A
+brucell/loopgain.py breaks the loop at stage A's input. It rewrites wien_core as wien_core_open, whose stage A
 takes its input from the port LGIN, while a copy of stage A stays on O2 so the selector keeps its closed-loop load
 (its OTA biased by 0.25 uA from the bench). LGIN is VCM plus a sine held for a clock, stepping with CLK's rising
 edge, 66.7 mV peak as O2 has on the orbit, its phase continuous from one frequency to the next. The run starts on
@@ -199,20 +227,21 @@ so the closed loop oscillates where it is exactly 1.
 
 | w/w0 | bench, abs(LG) | bench, phase, deg | model, abs(LG) | model, phase, deg | paper's Table 2, abs(LG) | paper's Table 2, phase, deg |
 |---|---|---|---|---|---|---|
-| 0.96 | 0.99748 | +1.547 | 0.99766 | +1.550 | 0.99963 | +1.559 |
-| 0.98 | 0.99841 | +0.760 | 0.99859 | +0.766 | 0.99991 | +0.772 |
-| 1.00 | 0.99915 | -0.010 | 0.99934 | -0.004 | 1.00000 | -0.000 |
-| 1.02 | 0.99973 | -0.765 | 0.99992 | -0.759 | 0.99992 | -0.756 |
-| 1.04 | 1.00015 | -1.507 | 1.00035 | -1.500 | 0.99966 | -1.498 |
+| 0.96 | 0.99753 | +1.547 | 0.99766 | +1.550 | 0.99963 | +1.559 |
+| 0.98 | 0.99846 | +0.760 | 0.99859 | +0.766 | 0.99991 | +0.772 |
+| 1.00 | 0.99920 | -0.009 | 0.99934 | -0.004 | 1.00000 | -0.000 |
+| 1.02 | 0.99979 | -0.765 | 0.99992 | -0.759 | 0.99992 | -0.756 |
+| 1.04 | 1.00020 | -1.506 | 1.00035 | -1.500 | 0.99966 | -1.498 |
 
-The bench ran at tt in the CI run at f5ba1d0 (8.57 simulated ms, 839 CPU-s). The model is the sampled-data map of
-brucell/sizing/openloop.py with OTAs of 81.6 dB and 3 MHz (`python -m brucell.sizing.openloop`); the paper's
-column is the first row of its Table 2 (w0 tau = 0, ideal op-amps), from tests/fixtures. The model's column was
-printed on the working tree of f5ba1d0 at 17:00 UTC.
+The bench ran on wien_core at tt in the sign-off at 155a89c (8.57 simulated ms, 330 CPU-s; 839 CPU-s on the first
+drawing of the OTA at f5ba1d0, whose figures agree with these within 0.001 degree and 6e-5). The model is the
+sampled-data map of brucell/sizing/openloop.py with OTAs of 81.6 dB and 3 MHz (`python -m brucell.sizing.openloop`);
+the paper's column is the first row of its Table 2 (w0 tau = 0, ideal op-amps), from tests/fixtures. The model's
+column was printed on the working tree of f5ba1d0 at 17:00 UTC.
 
-The bench and the model agree within 0.007 degree and 2e-4 in magnitude. The phase falls by 0.76 degree for each
-0.02 of w/w0, as in the paper, so a degree of phase moves f0 by about 2.6 %. At w0 the bench reads -0.010 degree,
-which puts the oscillation 0.03 % below w0: the freq bench finds f0 0.02 % below the law at tt. The own row
+The bench and the model agree within 0.007 degree and 2.5e-4 in magnitude. The phase falls by 0.76 degree for each
+0.02 of w/w0, as in the paper, so a degree of phase moves f0 by about 2.6 %. At w0 the bench reads -0.009 degree,
+which puts the oscillation 0.02 % below w0: the osc bench finds f0 0.02 % below the law at tt. The own row
 loop_phase holds the phase at w0 within 1 degree either way.
 
 The magnitudes differ from the paper's in kind. The paper's row is its continuous selector at w0T = 1e-5, so abs(LG)
@@ -226,7 +255,7 @@ for the rest.
 ## N = 2 on the core
 
 The fault n_cap_2 waits for the amplitude loop (DR-19). We ran the core once with N = 2: `bru block wien --ratio 10
---n 2 --trim 4 -o build/scratch/ncap2/gds`, then the freq bench at tt through a copy of signoff/wien.toml that
+--n 2 --trim 4 -o build/scratch/ncap2/gds`, then the freq bench (now osc) at tt through a copy of signoff/wien.toml that
 points at that netlist (`taskset -c 5 signoff sim build/scratch/ncap2/n2.toml freq --corner tt --samples 0
 --schematic`), on the template of commit e047873, 17:02 UTC.
 
@@ -260,70 +289,96 @@ Simulated figures are those of the CI run at f5ba1d0 (section Results) unless th
 
 ## Crossings outside CI
 
-We ran the freq bench once at each crossing that the specification's ranges allow beyond the CI corners: sf and
+We ran the osc bench once at each crossing that the specification's ranges allow beyond the CI corners: sf and
 fs at -40 and 125 C with the low and the high capacitor corner, ss at -40 C with the low one and ff at 125 C with
-the high one. `.venv/bin/python tools/crossings.py` writes one configuration a crossing into build/crossings, and
-each ran as `taskset -c N signoff sim build/crossings/NAME.toml freq --corner NAME --samples 0 --schematic` on the
-netlist of commit f5ba1d0 (the clock line of one cell and 7 U), 17:15 to 17:32 UTC on 2026-12-24, four at a time
-on cores 4 to 7 beside two CI runs on cores 0 to 3. Every crossing met f0_untrimmed and kept code 8.
+the high one. `.venv/bin/python tools/crossings.py --block osc` writes one configuration a crossing into
+build/crossings/osc, and each ran as `taskset -c N signoff sim build/crossings/osc/NAME.toml osc --corner NAME
+--samples 0 --schematic` on the netlist of commit 155a89c, 23:24 to 23:30 UTC on 2026-12-24, three at a time on
+cores 3 to 5 beside the sign-off of the same commit on cores 0 and 1. Every crossing met f0_untrimmed and kept
+code 8 after one window.
 
-| process | C | MIM | f0, Hz | f0_err_pct | code | codes measured | trim_err_pct | hold_step_mv | nonoverlap_ns | VOUT, mVpp | drift, % | CPU-s |
-|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| sf | -40 | low | 1595.7 | +0.259 | 8 | 8, 9 | +0.259 | 1.20 | 4.99 | 402 | -3.7 | 359 |
-| sf | -40 | high | 1588.3 | -0.204 | 8 | 8, 7 | -0.204 | 0.94 | 4.92 | 403 | +0.1 | 383 |
-| sf | 125 | low | 1595.4 | +0.244 | 8 | 8, 9 | +0.244 | 0.78 | 4.13 | 324 | -4.0 | 297 |
-| sf | 125 | high | 1588.1 | -0.216 | 8 | 8, 7 | -0.216 | 0.61 | 7.30 | 325 | -0.4 | 322 |
-| fs | -40 | low | 1595.6 | +0.257 | 8 | 8, 9 | +0.257 | 0.59 | 4.25 | 408 | -4.0 | 305 |
-| fs | -40 | high | 1588.3 | -0.207 | 8 | 8, 7 | -0.207 | 0.46 | 7.45 | 409 | -0.1 | 300 |
-| fs | 125 | low | 1595.6 | +0.256 | 8 | 8, 9 | +0.256 | 0.06 | 4.87 | 334 | -3.4 | 283 |
-| fs | 125 | high | 1588.3 | -0.206 | 8 | 8, 7 | -0.206 | 0.05 | 8.34 | 333 | -0.1 | 305 |
-| ss | -40 | low | 1595.6 | +0.254 | 8 | 8, 9 | +0.254 | 0.91 | 5.34 | 408 | -3.8 | 316 |
-| ff | 125 | high | 1588.0 | -0.223 | 8 | 8, 7 | -0.223 | 0.23 | 6.66 | 327 | -0.9 | 305 |
+| process | C | MIM | f0, Hz | f0_err_pct | code | trim_err_pct | hold_step_mv | nonoverlap_ns | VOUT, mVpp | CPU-s |
+|---|---|---|---|---|---|---|---|---|---|---|
+| sf | -40 | low | 1595.7 | +0.262 | 8 | +0.262 | 1.20 | 4.99 | 403 | 93 |
+| sf | -40 | high | 1588.3 | -0.202 | 8 | -0.202 | 0.91 | 4.93 | 403 | 90 |
+| sf | 125 | low | 1595.4 | +0.245 | 8 | +0.245 | 0.78 | 4.13 | 325 | 77 |
+| sf | 125 | high | 1588.1 | -0.215 | 8 | -0.215 | 0.59 | 7.29 | 325 | 76 |
+| fs | -40 | low | 1595.6 | +0.257 | 8 | +0.257 | 0.59 | 4.25 | 409 | 74 |
+| fs | -40 | high | 1588.3 | -0.205 | 8 | -0.205 | 0.44 | 7.45 | 409 | 71 |
+| fs | 125 | low | 1595.6 | +0.257 | 8 | +0.257 | 0.06 | 4.87 | 334 | 84 |
+| fs | 125 | high | 1588.3 | -0.206 | 8 | -0.206 | 0.04 | 8.33 | 333 | 69 |
+| ss | -40 | low | 1595.6 | +0.256 | 8 | +0.256 | 0.91 | 5.34 | 408 | 90 |
+| ff | 125 | high | 1588.0 | -0.222 | 8 | -0.222 | 0.22 | 6.65 | 328 | 84 |
 
-f0 follows the capacitor corner alone: the low corner gives +0.24 to +0.26 % and the high one -0.20 to -0.22 %,
+f0 follows the capacitor corner alone: the low corner gives +0.25 to +0.26 % and the high one -0.20 to -0.22 %,
 whatever the transistors. The largest hold step, 1.20 mV at sf -40 C, is within the 2 mV of the own row, and the
 least non-overlap, 4.13 ns at sf 125 C, lies above ff_cold's. At 125 C the orbit started at 400 mVpp settles at
-324 to 334 mVpp within the warm-up, as at ss_hot; nothing holds the amplitude yet.
-
-The same ten runs on the nine-cell clock line of commit 93ff9ee (16:15 to 16:39 UTC) gave f0 within 0.004 % and
-hold steps within 0.06 mV of these, with non-overlaps of 2.31 to 2.89 ns and 496 to 820 CPU-s a run.
+325 to 334 mVpp within the warm-up, as at ss_hot; nothing holds the amplitude yet. The same crossings on the first
+drawing of the OTA (commit f5ba1d0) gave f0 within 0.003 % and hold steps within 0.02 mV of these.
 
 Not run at the crossings: the trim sweep and the loop gain, which run at tt only, and the Monte Carlo samples.
 
 ## Faults
 
 Two faults of the specification are planted on the core's schematic, each a patch of schematics/wien.spice.j2 in
-tests/faults that opens with the words that it is a deliberate test bug, after which signoff rebuilds the netlist.
+tests/faults that opens with the words that it is a deliberate test bug, after which signoff rebuilds the netlists.
+signoff runs a fault's simulations one at a time after the spec, and a whole row re-simulated takes too long for CI
+(dropped_int_unit took 24 minutes at f5ba1d0), so each fault has two entries in signoff/wien.toml: one that gates CI
+and runs the project's smallest own check at tt on the schematic, twice (clean, then faulted), and one with
+release = true that runs the row itself.
 
-| fault | patch | caught by | result |
+| fault | patch | CI: own check | at a release |
 |---|---|---|---|
-| dropped_int_unit | the first integrator keeps 9 of its 10 integrating units | f0_untrimmed on the schematic, every CI corner | +5.44, +5.20 and +5.68 % at tt, ss_hot and ff_cold (CI at f5ba1d0, and the same at ea21a9d with --release) |
-| trim_switch_open | the switch that puts bit 0's bank on O2 never closes | tools/trimcheck.py, the trim sweep at tt held to trim_lsb's limits | bit 0 steps -99.7 % off the law, bits 1 to 3 within 0.1 % (`signoff run signoff/wien.toml --release` at ea21a9d) |
+| dropped_int_unit | the first integrator keeps 9 of its 10 integrating units | `make check-f0`: f0 of wien_core at mid code against f0_untrimmed's limits | dropped_int_unit_row: f0_untrimmed on the schematic, every CI corner |
+| trim_switch_open | the switch that puts bit 0's bank on O2 never closes | `make check-trim`: each bit's capacitance in fsel against trim_lsb's limits | trim_switch_open_sweep: the trim sweep at tt held to trim_lsb (`make check-trimsweep`) |
 
-The study gives +5.14 to +5.63 % for the dropped unit; the least margin over the row's 5 % is 0.20 % at ss_hot.
-A goal cannot catch a fault, and trim_lsb is judged by a goal while the block has no layout, so
-trim_switch_open runs the own check behind that row (`make check-trim`), which reads the row's limits from
-signoff/wien.toml and names each bit whose step misses them. signoff runs a fault's simulations one at a time
-after the spec, 24 minutes for dropped_int_unit, so both faults run with `signoff run signoff/wien.toml
---release` and not in CI (doc/budget.md).
+Both checks are brucell/checks.py, which reads the row's limits from signoff/wien.toml and the locked file it
+includes, prints its figures as 'name = number', names each figure that misses, and exits 1 on a miss and 2 when it
+cannot run (a missing netlist or row, an error of ngspice, a garbled figure).
+
+- check-f0 starts wien_core on the orbit at mid code, as the osc bench does, and after 10 warm-up clocks fits 64
+  held values of VOUT (about one period) by second-order linear prediction (measure.short_f0), which needs no three
+  periods as the sine fit does: 0.74 simulated ms. A dead VOUT or one that is no sine gives f0 0, -100 %.
+- check-trim runs fsel alone with its clock stopped (every phase off, so only the integrating capacitor and the
+  trim banks stand between S2 and O2), 1 GOhm from O2 to S2 for the operating point, 1 A of AC into S2 at 1 kHz,
+  and reads the capacitance from S2 to O2 as the imaginary part of the admittance over 2 pi f, at codes 0, 1, 2, 4
+  and 8. Each bit's error is its step against 2^k Ut of the kit's law, in % of the step, the figure that trim_lsb
+  holds. At 1 kHz the 30 kohm of a switch with 8 Ut puts 6e-5 of error in, and the resistor's conductance falls out
+  of the imaginary part.
+
+From the sign-off at 155a89c (faults stage, 67 s on 2 cores for both checks twice):
+
+| check | clean | faulted | signoff's figure of the same quantity, clean | CPU-s a run |
+|---|---|---|---|---|
+| check-f0, f0_err_pct | +0.0197 | +5.4429, caught (limit 5) | osc.f0_err_pct at tt: +0.0189 | 31 |
+| check-trim, bit 0 to 3, % of the step | -0.010, -0.011, -0.011, -0.011 | -100.01 for bit 0, caught; bits 1 to 3 as clean | trimsweep's bit errors at tt: +0.439, +0.136, -0.001, +0.002 | 3 |
+
+check-f0 and the osc bench agree within 8e-6 of f0, and by hand the check's f0 follows the trim law within
+0.02 %. check-trim finds the capacitances on the kit's law (at code 0 it reads 1112.75 fF, against 5 U + 2 Ut =
+1112.67 fF by hand), while the trim sweep reads bit 0 and bit 1 0.44 and 0.14 % of their steps off; the check holds
+each bit to the same limits as the row, and the two differ by what W-7 leaves untraced. At the release entries the
+study gives +5.14 to +5.63 % for the dropped unit at the CI corners; the least margin over the row's 5 % is 0.20 % at
+ss_hot.
 
 ## Budget
 
-doc/budget.md counts the transistors of each part, measures the CPU-s per simulated ms of the core and of a
-stand-in of the amplitude loop's logic, and projects CI and the full run. The core costs 77 CPU-s per simulated
-ms at tt with the present clock line, against 142 with the nine-cell one.
+doc/budget.md counts the transistors of each part, measures the CPU-s per simulated ms of the core and of stand-ins
+of the amplitude loop, and gives every CI item its own line.
 
 ## Weaknesses
 
-- No amplitude control: the amplitude at the end of a run is what the start and the loop's gain left, 3.9 % below
-  the start at tt after 4.4 ms, and at ss_hot the orbit settles at 330 mVpp from the same start.
+- No amplitude control: the amplitude at the end of a run is what the start and the loop's gain left, and at ss_hot
+  the orbit settles at 330 mVpp from the same start.
 - VCM sits 3 to 9 mV below VDD/2 at 27 C and moves with temperature and the nfets' Vth; nothing trims it.
 - The hold step is a steady 0.4 to 0.8 mV from the switches' charge; no dummy switch cancels it.
 - The clock line's loaded inverter rises slower than it falls, so the gap after CLK rises sets the non-overlap:
   3.80 ns at ff_cold against 8.9 ns at ss_hot.
-- Bit 0 of the trim reads 0.45 % of its step off the law at tt, cause not traced (W-7).
+- Bit 0 of the trim reads 0.44 % of its step off the law at tt in the trim sweep, and 0.01 % in the capacitance
+  check, so the cause lies in the sweep's dynamics, not traced further (W-7).
 - The loop gain bench rewrites the top subcircuit by its instance names; an extracted netlist, which is flat, will
   need the break drawn as a labelled net.
-- The two faults run only with --release, not in CI.
+- check-f0 fits one period by linear prediction, which harmonics pull: a third harmonic at -40 dBc would move it by up
+  to 0.3 % (brucell/measure.py). The core's VOUT agrees with the osc bench's sine fit within 8e-6, so its harmonics are
+  far below that, but the check's margin on the fault at ss_hot (0.20 %) is not its margin at tt, where it runs.
 - The bench's ringing fix (xmu 0.3) damps the trapezoidal rule. It was checked against Gear and a tighter
   tolerance at tt only.
