@@ -45,9 +45,9 @@ Steps are those of "brucell: architecture", section 7.
        (six freq runs, 137 CPU-s a simulated ms); with the clock line of W-6 and the trim sweep and
        loop gain added, wien's spec took 33 minutes at f5ba1d0 (47.8 ms, 79 CPU-s a ms); each CI
        run's wall time in runs/.
-     - Open: the core fits with its three benches, but its two faults run only with --release
-       (W-8), and the stand-in of the amplitude loop's logic projects CI at 181 minutes on the
-       schematic (DR-18).
+     - Open: the core fits with its three benches and both faults: CI at b24196b took 17 min 28 s on
+       2 cores. With the amplitude loop's stand-ins CI projects at 195 to 351 minutes on the schematic
+       (DR-18, DR-26).
    * - DR-4
      - In the paper N sets the phase compensation, so n_cap_2 may leave the loop running. Medium.
      - None to the amplifier. The project's stage keeps the paper's property: its DC gain is set by
@@ -215,8 +215,10 @@ Steps are those of "brucell: architecture", section 7.
      - doc/ota.md (signoff/ota.toml at 155a89c, every row at five corners); doc/budget.md (the core's
        CPU-s per ms as drawn before and after, tools/budget.py); tests/test_netcount.py holds the core
        at 396 transistors against 400 and tests/test_ota.py the OTA at 63 against 64.
-     - Closed for the core: 396 transistors, the OTA 63, and the core's cost cut by 58 % (doc/budget.md).
-       Open for the amplitude loop, whose realization the next step chooses by the count of doc/budget.md.
+     - Closed for the core: 396 transistors, the OTA 63, and the core's cost cut by 52 % side by side
+       (41.3 against 85.5 CPU-s a simulated ms, about 29 on the review's scale of 60). Open for the
+       amplitude loop: both stand-ins are over the plan's size (896 and 448 transistors) and cost 430 and
+       232 CPU-s a ms joined with the core (doc/budget.md).
    * - DR-22
      - With the limiter above the regulation point the loop cycled between 333 and 448 mVpp, 16 to 23 of
        40 samples under 340 mVpp at each CI corner. High.
@@ -252,8 +254,9 @@ Steps are those of "brucell: architecture", section 7.
      - doc/budget.md (count table, both realizations of the amplitude loop as stand-ins joined with
        wien_core, extraction "c" and "rc" against the schematic); tests/test_trim.py for the search;
        tests/test_checks.py for the faults' checks; CI's wall time in runs/.
-     - Answered for this step: the count and the measurements are in doc/budget.md. The choice of
-       realization is open (step 2).
+     - Open and confirmed: with the stand-ins the next steps' CI comes to 195 minutes (pump) or 351
+       (counter) on the schematic against 60; the joined deck may cost at most about 48 CPU-s a ms.
+       The choice of realization and the cut of the comparators' time points are step 2's.
    * - S-1
      - Limiter thresholds about VCM turned OTA offsets into distortion: 13 of 40 samples fell
        between -45 and -42.7 dBc, with vpp up to 455 mV. High.

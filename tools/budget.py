@@ -1,6 +1,7 @@
 import argparse
 import hashlib
 import json
+import math
 import os
 import re
 import resource
@@ -9,18 +10,20 @@ import sys
 from collections import Counter
 from pathlib import Path
 
+import numpy as np
+
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from brucell import freq, netcount, trim  # noqa: E402
+from brucell import bench, netcount, osc, trim  # noqa: E402
 from brucell.ngspice import Ngspice, NgspiceError  # noqa: E402
+from brucell.errors import BadArgument  # noqa: E402
 
 KIT_CELLS = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
-COMBINED = "sky130A/libs.tech/combined"
 PREFIX = "sky130_fd_sc_hd__"
 SUPPLIES = {"VGND": "VSS", "VNB": "VSS", "VPB": "VDD", "VPWR": "VDD"}
 OUT = ROOT / "build/budget"
-CORE = ROOT / "build/spice/wien.spice"
+CORE_NEXT = ROOT / "build/spice/wien_core.spice"
 
 WARMUP = 10                     # clocks after the operating point, not timed
 COUNTED = 100                   # clocks timed: 1 ms at 100 kHz
@@ -34,8 +37,6 @@ TICK = 40                       # clocks a step of the growth timer, half a wind
 LOGIC_PORTS = ("VDD VSS CLK RSTN HI LO PP LH LL V8 ARM " + " ".join(f"CODE{i}" for i in range(7)) + " "
                + " ".join(f"CODEB{i}" for i in range(7)) + " DROP DROPB TRACKH TRACKHB TRACKL TRACKLB").split()
 
-PROCESSES = ("tt", "ss", "ff", "sf", "fs")
-RES = {"typical": "nom", "high": "high", "low": "low"}     # rescap file -> parameter file
 
 
 class BudgetError(RuntimeError):
@@ -74,27 +75,10 @@ def kit_cells(path):
 
 def header(process, res, temp, vdd):
     """The models at one corner, as signoff writes them into each run's header.spice."""
-    root = Path(os.environ["PDK_ROOT"]) / COMBINED
-    if process not in PROCESSES or res not in RES:
-        raise BudgetError(f"corner {process}, res {res}: the process is one of {', '.join(PROCESSES)} "
-                          f"and res one of {', '.join(RES)}")
-    lines = [f"* {process} {temp:g} C, res and cap {res}",
-             ".param MC_MM_SWITCH=0", ".param MC_PR_SWITCH=0", ".param corner_factor=1",
-             ".param process_mc_factor=1", ".param mismatch_factor=1",
-             f".include {root}/continuous/parameters_fet_{process}.spice",
-             f".include {root}/continuous/parameters_res_{RES[res]}.spice",
-             f".include {root}/continuous/parameters_cap_{RES[res]}.spice"]
-    lines += [f".include {root}/continuous/models_{kind}.spice"
-              for kind in ("global", "fet", "bjt", "diodes", "resistors", "capacitors")]
-    lines += [f".include {root}/corners/{process}.spice",
-              f".include {root}/corners/{process}/specialized_cells.spice",
-              f".include {root}/rescap/res_{res}__cap_{res}.spice",
-              f".include {root}/rescap/res_{res}__cap_{res}__lin.spice",
-              ".option seed=1", f".temp {temp:g}", f".param vdd={vdd:g}"]
-    for line in lines:
-        if line.startswith(".include") and not Path(line.split()[1]).is_file():
-            raise BudgetError(f"{line.split()[1]}: missing from the kit")
-    return lines
+    try:
+        return bench.header(process, res, temp, vdd)
+    except BadArgument as problem:
+        raise BudgetError(str(problem)) from None
 
 
 # LOGIC
@@ -102,8 +86,9 @@ def header(process, res, temp, vdd):
 class Logic:
     """A netlist of kit cells built gate by gate; every cell's pins are mapped by name."""
 
-    def __init__(self, cells):
+    def __init__(self, cells, clock="clkl"):
         self.cells = cells
+        self.clock = clock
         self.lines = []
         self.used = Counter()
         self.groups = Counter()
@@ -141,10 +126,10 @@ class Logic:
 
     def flop(self, d, reset=None, set_=None, out=None):
         if reset:
-            return self.cell("dfrtp_1", out, CLK="clkl", D=d, RESET_B=reset)
+            return self.cell("dfrtp_1", out, CLK=self.clock, D=d, RESET_B=reset)
         if set_:
-            return self.cell("dfstp_1", out, CLK="clkl", D=d, SET_B=set_)
-        return self.cell("dfxtp_1", out, CLK="clkl", D=d)
+            return self.cell("dfstp_1", out, CLK=self.clock, D=d, SET_B=set_)
+        return self.cell("dfxtp_1", out, CLK=self.clock, D=d)
 
     def any_of(self, bars):
         """OR of terms given by their complements (NAND-NAND), in gates of at most four inputs."""
@@ -362,6 +347,458 @@ def logic_report(logic, cells):
     print(f"mosfets = {counted.mosfets}")
 
 
+# STAND-INS OF THE AMPLITUDE LOOP AT BOTH REALIZATIONS
+# The code from a 7-bit counter of kit cells, or from a charge pump steering a MOS varactor, each with the same
+# analog parts at their planned size (Architecture, section 1). Sources stand in for VOUT and the core's VCM.
+
+STANDINS = ("counter", "pump")
+UNIT = 10                       # U, um a side
+SMALL = 4.39                    # Ut, um a side: the comparators' input and rail units
+DIFFUSION = 0.29                # um of source and drain beyond the gate, for ad, as, pd and ps
+# input units and rail units; a threshold sits VCM x rail / input beyond VCM, Vref = VDD/9 for the peak
+COMPARATORS = {"sign": (4, 0), "peak": (9, 2), "limit": (19, 4), "clamp": (17, 4), "track": (2, 0)}
+TRACK_UNITS = 8
+HOLD_UNITS = 20
+AMP_BIAS = 0.5e-6               # into the stand-in's bias diode: one unit for each preamplifier's tail
+SENSE_MEAN = 0.2                # VOUT's stand-in: a sine at f0 whose amplitude swings over SENSE_CYCLE
+SENSE_SWING = 0.04
+SENSE_CYCLE = 3e-3
+CHECK_CLOCKS = 300
+AMP_PORTS = ("VDD", "VSS", "CLK", "RSTN", "VIN", "VCM", "BIAS")
+AMP_OUTPUTS = {"counter": tuple(f"CODE{i}" for i in range(7)) + tuple(f"CODEB{i}" for i in range(7))
+               + ("DROP", "DROPB", "CLAMP", "CLAMPB"),
+               "pump": ("HOLD", "X", "DROP", "DROPB", "CLAMP", "CLAMPB")}
+AMP_PREFIX = "budget_"
+
+
+class Devices:
+    """Own transistors and MIM units of one subcircuit."""
+
+    def __init__(self):
+        self.lines = []
+
+    def fet(self, name, kind, drain, gate, source, w=0.42, l=0.15, body=None):
+        body = body or ("VSS" if kind == "nfet" else "VDD")
+        area, edge = w * DIFFUSION, 2 * (w + DIFFUSION)
+        self.lines.append(f"X{name} {drain} {gate} {source} {body} sky130_fd_pr__{kind}_01v8 W={w:g} L={l:g} "
+                          f"ad={area:.4g} as={area:.4g} pd={edge:.4g} ps={edge:.4g}")
+
+    def nfet(self, name, drain, gate, source, w=0.42, l=0.15):
+        self.fet(name, "nfet", drain, gate, source, w, l)
+
+    def pfet(self, name, drain, gate, source, w=0.42, l=0.15):
+        self.fet(name, "pfet", drain, gate, source, w, l)
+
+    def gate(self, name, a, b, on, off):
+        """A transmission gate, closed while on is high."""
+        self.nfet(name + "N", a, on, b)
+        self.pfet(name + "P", a, off, b)
+
+    def mim(self, name, top, bottom, units=1, side=UNIT):
+        for k in range(units):
+            self.lines.append(f"X{name}{k} {top} {bottom} sky130_fd_pr__cap_mim_m3_1 W={side:g} L={side:g}")
+
+
+class Part:
+    """One subcircuit of a stand-in: its ports, its lines and the kit cells it uses."""
+
+    def __init__(self, name, ports, lines, used=()):
+        self.name = AMP_PREFIX + name
+        self.ports = tuple(ports)
+        self.lines = lines
+        self.used = Counter(used)
+
+    def text(self):
+        return [f".subckt {self.name} {' '.join(self.ports)}", *self.lines, f".ends {self.name}"]
+
+    def instance(self, label, **nets):
+        unknown = set(nets) - set(self.ports)
+        if unknown:
+            raise BudgetError(f"{self.name} has no ports {sorted(unknown)}")
+        return f"X{label} {' '.join(nets.get(port, port) for port in self.ports)} {self.name}"
+
+
+def comparator(cells, kind):
+    """Preamplifier, latch and SR latch. The latch decides as CLK rises; the switches move on D, later, so that the
+    decision is made before the input plate and the offset switches disturb it."""
+    inputs, rail = COMPARATORS[kind]
+    devices = Devices()
+
+    # INPUT AND RAIL UNITS
+    devices.gate("IR", "P", "REF", "D", "DB")
+    devices.gate("IV", "P", "VIN", "DB", "D")
+    devices.mim("CI", "GP", "P", inputs, SMALL)
+    if rail:
+        # VCM in phase 1, then VSS in a positive half (RN) or VDD in a negative one (RPB)
+        devices.gate("RM", "R", "VCM", "D", "DB")
+        devices.nfet("RL", "R", "RN", "VSS")
+        devices.pfet("RH", "R", "RPB", "VDD")
+        devices.mim("CR", "GP", "R", rail, SMALL)
+    devices.mim("CN", "GN", "VCM", inputs + rail, SMALL)
+
+    # PREAMPLIFIER, its offset held on the units by closing each side on itself in phase 1
+    devices.nfet("M1", "DP", "GP", "S", 2, 0.5)
+    devices.nfet("M2", "DN", "GN", "S", 2, 0.5)
+    devices.nfet("M5", "S", "BIAS", "VSS", 1, 2)
+    devices.pfet("M3", "DP", "DP", "VDD", 1, 1)
+    devices.pfet("M4", "DN", "DN", "VDD", 1, 1)
+    devices.nfet("A1", "GP", "D", "DP")
+    devices.nfet("A2", "GN", "D", "DN")
+
+    # LATCH, deciding as CLK rises and precharged while it is low. ngspice 45 now and then takes the block's CLK
+    # rise in one step of up to 100 ns, and with its default trtol it takes steps of several ns wherever no source
+    # has an edge; a latch whose inputs move within such a step can settle at random. The latches therefore decide
+    # within about 2 ns of the block's CLK fall, where the steps are short, and hold until the next fall, K1 and K2
+    # keeping the low side down while the preamplifier's outputs jump as the switches move. A few per cent of the
+    # decisions still disagree with the source (counter --check), with trtol=1 as well.
+    devices.nfet("L1", "XP", "DP", "T", 2)
+    devices.nfet("L2", "XN", "DN", "T", 2)
+    devices.nfet("L5", "T", "CLK", "VSS", 2)
+    devices.nfet("L3", "ON", "OP", "XP", 1)
+    devices.nfet("L4", "OP", "ON", "XN", 1)
+    devices.pfet("L6", "ON", "OP", "VDD", 1)
+    devices.pfet("L7", "OP", "ON", "VDD", 1)
+    devices.nfet("K1", "ON", "OP", "T", 0.42, 4)
+    devices.nfet("K2", "OP", "ON", "T", 0.42, 4)
+    for node in ("ON", "OP", "XP", "XN"):
+        devices.pfet("R" + node, node, "CLK", "VDD", 1)
+
+    # SR LATCH: Q high once VIN stood above the threshold as CLK rose
+    logic = Logic(cells)
+    logic.gate("nand", "OP", "QB", out="Q")
+    logic.gate("nand", "ON", "Q", out="QB")
+    ports = ["VIN", "REF", "VCM", "CLK", "D", "DB", "BIAS", "Q", "QB", "VDD", "VSS"] + (["RN", "RPB"] if rail else [])
+    return Part(f"cmp_{kind}", ports, devices.lines + logic.lines, logic.used)
+
+
+def tracker():
+    devices = Devices()
+    devices.gate("S", "VIN", "T", "G", "GB")
+    devices.nfet("R", "T", "RST", "VCM")
+    devices.mim("C", "T", "VSS", TRACK_UNITS)
+    return Part("tracker", ["VIN", "T", "G", "GB", "RST", "VCM", "VDD", "VSS"], devices.lines)
+
+
+def bias():
+    devices = Devices()
+    devices.nfet("D", "BIAS", "BIAS", "VSS", 1, 2)
+    return Part("bias", ["BIAS", "VDD", "VSS"], devices.lines)
+
+
+def pump():
+    """Up and down currents of some tens of nA into the hold node, in phase 1 of the clock a decision gives."""
+    devices = Devices()
+
+    # CURRENTS
+    devices.nfet("BN", "PB", "BIAS", "VSS", 0.42, 20)
+    devices.pfet("BP", "PB", "PB", "VDD", 0.42, 20)
+    devices.pfet("UI", "U", "PB", "VDD", 0.42, 20)
+    devices.pfet("US", "HOLD", "UPB", "U")
+    devices.nfet("DS", "HOLD", "DN", "D")
+    devices.nfet("DI", "D", "BIAS", "VSS", 0.42, 20)
+
+    # HOLD, at VDD on reset: the top code
+    devices.pfet("RS", "HOLD", "RSTN", "VDD")
+    devices.mim("CH", "HOLD", "VSS", HOLD_UNITS)
+
+    # VARACTOR in the divider, its gate on the hold node and its diffusions and well on the divider's node
+    devices.fet("VAR", "pfet", "X", "HOLD", "X", 5, 5, body="X")
+    devices.mim("CS", "X", "VIN")
+    devices.mim("CF", "X", "VSS")
+    devices.gate("XR", "X", "VCM", "TRST", "RSTN")
+    return Part("pump", ["HOLD", "X", "VIN", "VCM", "BIAS", "UPB", "DN", "RSTN", "TRST", "VDD", "VSS"], devices.lines)
+
+
+def clock(cells):
+    """CLKB clocks the flip-flops as CLK falls, and STB drops for about 1 ns after that edge to precharge the
+    latches, which then decide and hold until CLK next falls. D, phase 1 of the switches, follows CLKB by about
+    20 ns from an inverter of L 8 on 1 U."""
+    logic = Logic(cells)
+    devices = Devices()
+    logic.cell("clkinv_4", "CLKB", A="CLK")
+    late = logic.inv(logic.cell("clkdlybuf4s50_1", A=logic.cell("clkdlybuf4s50_1", A="CLKB")))
+    logic.cell("nand2_2", "STB", A="CLKB", B=late)
+    devices.nfet("SN", "DR", "CLKB", "VSS", 0.42, 8)
+    devices.pfet("SP", "DR", "CLKB", "VDD", 0.42, 8)
+    devices.mim("CD", "DR", "VSS")
+    logic.cell("clkinv_2", "D", A="DR")
+    logic.cell("clkinv_4", "DB", A="D")
+    return Part("clock", ["CLK", "CLKB", "STB", "D", "DB", "VDD", "VSS"], devices.lines + logic.lines, logic.used)
+
+
+def half_logic(cells):
+    """Half detection and flags, clocked as CLK falls, when the latches decide; the flip-flops take the decisions of
+    the clock before. SGN chooses the rails of the next decision, and SGNP, the sign a clock back, pairs with it."""
+    logic = Logic(cells, clock="CLKB")
+
+    # SIGN, CROSSING AND FLAGS
+    previous = logic.flop("SGN", reset="RST", out="SGNP")
+    cross = logic.xor("SGN", previous, out="CROSS")
+    kept = logic.inv(cross)
+    for name in ("PK", "LM", "CL"):
+        logic.cell("xnor2_1", f"{name}N", A=name, B=previous)
+    logic.flop(logic.cell("o21a_1", A1="PF", A2="PKN", B1=kept), reset="RST", out="PF")
+
+    # RAILS of the threshold comparators in phase 2
+    logic.gate("and", "DB", "SGN", out="RN")
+    logic.gate("or", "D", "SGN", out="RPB")
+
+    # TRACKERS follow VIN in phase 1 past their own comparator, and from VIN again at the crossing into their half
+    for side, beyond, half in (("H", "TRH", "SGN"), ("L", "TRLB", "SGNB")):
+        logic.gate("nand", logic.gate("or", beyond, cross), half, "D", out=f"G{side}B")
+        logic.inv(f"G{side}B", out=f"G{side}")
+    logic.inv("RSTN", out="TRST")
+    logic.inv("LMN", out="DROPB")
+    logic.inv("CLN", out="CLAMPB")
+    ports = ["RST", "RSTN", "SGN", "SGNB", "PK", "LM", "CL", "TRH", "TRLB", "CLKB", "D", "DB", "SGNP", "CROSS", "PF",
+             "PKN", "LMN", "CLN", "RN", "RPB", "GH", "GHB", "GL", "GLB", "TRST", "DROPB", "CLAMPB", "VDD", "VSS"]
+    return Part("half", ports, logic.lines, logic.used)
+
+
+def counter_logic(cells):
+    """7-bit saturating up/down counter. It holds the code's complement, so reset loads the top code, 127."""
+    logic = Logic(cells, clock="CLKB")
+    first = logic.flop("VDD", reset="RSTN")
+    logic.flop(first, reset="RSTN", out="RST")
+    step = logic.gate("or", "CROSS", "CLN")
+    down = logic.gate("or", "PF", "CLN")
+    stored = [f"CODEB{i}" for i in range(7)]
+    # a bit turns when every lower bit stands at the end it runs towards; all seven at it saturate
+    match = [logic.cell("xnor2_1", A=stored[i], B=down) for i in range(7)]
+    free = logic.gate("or", logic.gate("nand", *match[:4]), logic.gate("nand", *match[4:]))
+    toggle = [logic.gate("and", step, free)]
+    for i in range(1, 7):
+        toggle.append(logic.gate("and", toggle[-1], match[i - 1]))
+    for i in range(7):
+        logic.flop(logic.xor(stored[i], toggle[i]), reset="RST", out=stored[i])
+        logic.inv(stored[i], out=f"CODE{i}")
+    ports = ["CLKB", "RSTN", "CROSS", "PF", "CLN", "RST", *[f"CODE{i}" for i in range(7)], *stored, "VDD", "VSS"]
+    return Part("counter", ports, logic.lines, logic.used)
+
+
+def steer_logic(cells):
+    """The pump's switches, closed in phase 1: down at a crossing after a peak and on each clamp clock, up at any
+    other crossing."""
+    logic = Logic(cells)
+    logic.gate("and", logic.cell("a21o_1", A1="CROSS", A2="PF", B1="CLN"), "D", out="DN")
+    logic.gate("nand", "CROSS", logic.inv("PF"), "D", out="UPB")
+    return Part("steer", ["D", "CROSS", "PF", "CLN", "DN", "UPB", "VDD", "VSS"], logic.lines, logic.used)
+
+
+def amp_standin(cells, kind):
+    """The stand-in as subcircuits: (parts, top part)."""
+    parts = {name: comparator(cells, name) for name in COMPARATORS}
+    parts.update(tracker=tracker(), bias=bias(), clock=clock(cells), half=half_logic(cells))
+    if kind == "counter":
+        parts["counter"] = counter_logic(cells)
+    else:
+        parts.update(pump=pump(), steer=steer_logic(cells))
+    lines = [parts["bias"].instance("BIAS"), parts["clock"].instance("CLOCK")]
+    shared = {"VIN": "VIN", "VCM": "VCM", "CLK": "STB", "D": "D", "DB": "DB", "BIAS": "BIAS"}
+    lines.append(parts["sign"].instance("SIGN", REF="VCM", Q="SGN", QB="SGNB", **shared))
+    for name, decision in (("peak", "PK"), ("limit", "LM"), ("clamp", "CL")):
+        lines.append(parts[name].instance(name.upper(), REF="VCM", Q=decision, QB=decision + "B", **shared))
+    for side in ("H", "L"):
+        lines.append(parts["track"].instance(f"CMP{side}", REF=side, Q=f"TR{side}", QB=f"TR{side}B", **shared))
+        lines.append(parts["tracker"].instance(f"TRACK{side}", VIN="VIN", T=side, G=f"G{side}", GB=f"G{side}B",
+                                               RST="TRST", VCM="VCM"))
+    reset = "RST" if kind == "counter" else "RSTN"
+    lines.append(parts["half"].instance("HALF", RST=reset, LMN="DROP", CLN="CLAMP"))
+    if kind == "counter":
+        lines.append(parts["counter"].instance("COUNT", CLN="CLAMP"))
+    else:
+        lines.append(parts["steer"].instance("STEER", CLN="CLAMP"))
+        lines.append(parts["pump"].instance("PUMP"))
+    top = Part(f"amp_{kind}", AMP_PORTS + AMP_OUTPUTS[kind], lines)
+    return parts, top
+
+
+def write_standin(cells, kind, core_path):
+    """build/budget/KIND.spice, the kit cells it uses, and those the core lacks for the joined deck."""
+    parts, top = amp_standin(cells, kind)
+    used = sum((part.used for part in parts.values()), Counter())
+    OUT.mkdir(parents=True, exist_ok=True)
+    text = [f"* Written by tools/budget.py: the stand-in of the amplitude loop with the {kind}"]
+    for part in list(parts.values()) + [top]:
+        text += part.text()
+    (OUT / f"{kind}.spice").write_text("\n".join(text) + "\n")
+    note = f"* Written by tools/budget.py from {kit_path()}; never committed"
+    (OUT / f"cells_{kind}.spice").write_text("\n".join([note, *cell_text(cells, used)]) + "\n")
+    core = defined(core_path) if core_path and core_path.is_file() else set()
+    clashes = sorted(part.name for part in list(parts.values()) + [top] if part.name.lower() in core)
+    if clashes:
+        raise BudgetError(f"{core_path} defines {', '.join(clashes)}, which the stand-in defines too")
+    missing = [name for name in used if (PREFIX + name).lower() not in core]
+    (OUT / f"cells_{kind}_joined.spice").write_text("\n".join([note, *cell_text(cells, missing)]) + "\n")
+    return parts, top
+
+
+CONTENT = {
+    "BIAS": "diode of the preamplifiers' tails",
+    "SIGN": "sign comparator: preamplifier 5, latch 13, SR latch 8, input switches 4, offset switches 2",
+    "PEAK": "peak comparator at VCM +- Vref (9 Ut in, 2 Ut rail): as the sign comparator, rail switches 4",
+    "LIMIT": "limiter comparator at +- 0.947 Vref (19 Ut in, 4 Ut rail)",
+    "CLAMP": "clamp comparator at +- 1.059 Vref (17 Ut in, 4 Ut rail)",
+    "CMPH": "tracker H's comparator (2 Ut in)",
+    "CMPL": "tracker L's comparator (2 Ut in)",
+    "TRACKH": "switch, reset switch to VCM, 8 U",
+    "TRACKL": "switch, reset switch to VCM, 8 U",
+    "CLOCK": "CLK's complement, the latches' 1 ns precharge, phase 1 delayed by an inverter of L 8 on 1 U",
+    "HALF": "sign a clock back, crossing, peak flag, beyond flags, rails, tracker gates",
+    "COUNT": "reset synchronizer, 7-bit saturating up/down counter, the code's complements",
+    "STEER": "the pump's up and down switch drives",
+    "PUMP": "bias 2, up and down sources 2, switches 2, reset 1, varactor W 5 L 5, divider reset 2, "
+            f"{HOLD_UNITS} U hold, 2 U divider",
+}
+
+
+def standin_report(kind, parts, top, vdd):
+    text = (OUT / f"cells_{kind}.spice").read_text() + (OUT / f"{kind}.spice").read_text()
+    counted = netcount.count(text, top.name, f"{kind}.spice")
+    analog = logic = 0
+    print("| part | content | transistors | MIM units |")
+    print("|---|---|---|---|")
+    for part in counted.parts:
+        label = part.instance[1:]
+        print(f"| {label} | {CONTENT.get(label, '')} | {part.tally.mosfets} | {part.tally.capacitors} |")
+        if label in ("HALF", "COUNT", "STEER"):
+            logic += part.tally.mosfets
+        else:
+            analog += part.tally.mosfets
+    print(f"| total | | {counted.mosfets} | {counted.capacitors} |")
+    print()
+    print("| logic part | cells |")
+    print("|---|---|")
+    for name in ("half", "counter", "steer"):
+        if name in parts:
+            used = parts[name].used
+            each = ", ".join(f"{number} {cell}" for cell, number in sorted(used.items()))
+            print(f"| {name} | {each} |")
+    print()
+    thresholds = {name: vdd / 2 * rail / inputs for name, (inputs, rail) in COMPARATORS.items() if rail}
+    print("thresholds_mv = " + " ".join(f"{name} {1000 * value:.1f}" for name, value in thresholds.items()))
+    print(f"analog_mosfets = {analog}")
+    print(f"logic_mosfets = {logic}")
+    print(f"mosfets = {counted.mosfets}")
+    print(f"mim_units = {counted.capacitors}")
+    return counted
+
+
+def amp_sources(vdd):
+    vcm = vdd / 2
+    sense = (f"{vcm:g} + ({SENSE_MEAN:g} - {SENSE_SWING:g} * cos({2 * math.pi / SENSE_CYCLE:.9g} * time))"
+             f" * sin({2 * math.pi * trim.F_TARGET:.9g} * time)")
+    return [f"vrstn rstn 0 pwl(0 0 15u 0 15.1u {vdd:g})", f"vamp_vcm amp_vcm 0 {vcm:g}",
+            f"iamp vdd amp_bias {AMP_BIAS:g}", f"bamp amp_in 0 v = {sense}"]
+
+
+def amp_instance(kind):
+    nets = {"VDD": "vdd", "VSS": "vss", "CLK": "clk", "RSTN": "rstn", "VIN": "amp_in", "VCM": "amp_vcm",
+            "BIAS": "amp_bias"}
+    ports = AMP_PORTS + AMP_OUTPUTS[kind]
+    return f"xamp {' '.join(nets.get(port, 'amp_' + port.lower()) for port in ports)} {AMP_PREFIX}amp_{kind}"
+
+
+def amp_deck(head, vdd, kind):
+    """The stand-in alone: deck()'s supplies, clock and option, and the stand-in's own sources."""
+    kept = surroundings(vdd)
+    return [f"budget: the stand-in of the amplitude loop with the {kind} alone", f".include {head}",
+            f".include {OUT / f'cells_{kind}.spice'}", f".include {OUT / f'{kind}.spice'}", *kept,
+            *amp_sources(vdd), amp_instance(kind), ".save v(clk) v(amp_in) v(amp_drop)"]
+
+
+def sense(vdd, at):
+    """VOUT's stand-in, as the deck's source gives it."""
+    amplitude = SENSE_MEAN - SENSE_SWING * np.cos(2 * math.pi * at / SENSE_CYCLE)
+    return vdd / 2 + amplitude * np.sin(2 * math.pi * trim.F_TARGET * at)
+
+
+def check_standin(kind, head, vdd, out, margin=3e-3):
+    """The stand-in alone over CHECK_CLOCKS clocks in libngspice: its decisions against the source, half by half."""
+    flags = ["xamp.sgn", "xamp.sgnp", "xamp.cross", "xamp.pf", "xamp.pkn", "amp_drop", "amp_clamp"]
+    nets = flags + ["xamp.h", "xamp.l", "amp_in"]
+    nets += [f"amp_code{i}" for i in range(7)] if kind == "counter" else ["amp_hold", "amp_x"]
+    lines = amp_deck(head, vdd, kind)[:-1] + [".save " + " ".join(f"v({net})" for net in nets)]
+    (OUT / f"{kind}_check.sp").write_text("\n".join(lines + [".end"]) + "\n")
+    end = CHECK_CLOCKS * trim.PERIOD
+    simulator = Ngspice()
+    simulator.command("set num_threads=1")
+    try:
+        simulator.load(lines)
+        time = simulator.run_until(end, f"tran 1u {end + trim.PERIOD / 2:.9g} 0 1u")
+        values = {net: simulator.vector(net) for net in nets}
+    except NgspiceError as problem:
+        raise BudgetError(f"libngspice failed on the {kind} check: {problem}") from None
+    finally:
+        (OUT / f"{kind}_check.log").write_text("\n".join(simulator.log) + "\n")
+
+    # READS: a decision is made as CLK falls, and the flip-flops take it as CLK falls again
+    clocks = np.arange(CHECK_CLOCKS - 2)
+    decided = clocks * trim.PERIOD + 9e-6
+    settled = clocks * trim.PERIOD + (19e-6 if kind == "counter" else 14e-6)
+    high = {net: np.interp(decided, time, values[net]) > vdd / 2 for net in flags}
+    if kind == "counter":
+        bits = [np.interp(settled, time, values[f"amp_code{i}"]) > vdd / 2 for i in range(7)]
+        state = sum(bit.astype(int) << i for i, bit in enumerate(bits))
+    else:
+        state = np.interp(settled, time, values["amp_hold"])
+
+    # DECISIONS AGAINST THE SOURCE at each CLK fall, away from the thresholds by margin
+    beyond = sense(vdd, clocks * trim.PERIOD + trim.PERIOD / 2) - vdd / 2
+    started = clocks >= 6
+    misses = {}
+    clear = started & (np.abs(beyond) > margin)
+    misses["sign"] = (int(np.sum(clear & (high["xamp.sgn"] != (beyond > 0)))), int(np.sum(clear)))
+    side = high["xamp.sgnp"]
+    for name, net in (("peak", "xamp.pkn"), ("limit", "amp_drop"), ("clamp", "amp_clamp")):
+        inputs, rail = COMPARATORS[name]
+        threshold = vdd / 2 * rail / inputs
+        expected = np.where(side, beyond > threshold, beyond < -threshold)
+        clear = started & (np.abs(np.abs(beyond) - threshold) > margin)
+        misses[name] = (int(np.sum(clear & (high[net] != expected))), int(np.sum(clear)))
+
+    # HALVES, each ended by a crossing
+    crossings = [k for k in clocks if started[k] and high["xamp.cross"][k]]
+    print_state = (lambda k: f"{state[k]}") if kind == "counter" else (lambda k: f"{1000 * state[k]:.0f} mV")
+    out.write("| half | from, us | to, us | source's peak, mV | tracker, mV | peak clocks | limiter clocks "
+              f"| clamp clocks | decision | {'code' if kind == 'counter' else 'hold'} after |\n")
+    out.write("|---|---|---|---|---|---|---|---|---|---|\n")
+    fine = np.linspace(0, end, 200001)
+    held = {"H": np.interp(decided, time, values["xamp.h"]), "L": np.interp(decided, time, values["xamp.l"])}
+    before = int(np.argmax(started))
+    for k in crossings:
+        positive = bool(high["xamp.sgnp"][k])
+        first, last = (before + 0.5) * trim.PERIOD, (k + 0.5) * trim.PERIOD
+        offsets = sense(vdd, fine[(fine >= first) & (fine <= last)]) - vdd / 2
+        peak = offsets.max() if positive else offsets.min()
+        tracked = (held["H"] if positive else held["L"])[k] - vdd / 2
+        inside = slice(before + 1, k + 1)
+        counts = [int(np.sum(high[net][inside])) for net in ("xamp.pkn", "amp_drop", "amp_clamp")]
+        decision = "down" if high["xamp.pf"][k] else "up"
+        out.write(f"| {'+' if positive else '-'} | {1e6 * first:.0f} | {1e6 * last:.0f} | {1000 * peak:.1f} "
+                  f"| {1000 * tracked:.1f} | {counts[0]} | {counts[1]} | {counts[2]} | {decision} | {print_state(k)} |\n")
+        before = k
+    out.write("\n")
+    for name, (missed, judged) in misses.items():
+        out.write(f"{name}_misses = {missed} of {judged}\n")
+    follows = started[1:] & started[:-1]
+    late = int(np.sum(follows & (high["xamp.sgnp"][1:] != high["xamp.sgn"][:-1])))
+    out.write(f"flip_flop_misses = {late} of {int(np.sum(follows))}    # the sign a clock back against the sign\n")
+    out.write(f"crossings = {len(crossings)}\n")
+    for net, name in (("amp_drop", "limiter"), ("amp_clamp", "clamp")):
+        out.write(f"{name}_clocks = {int(np.sum(high[net][started]))}\n")
+    kept = state[started]
+    if kind == "counter":
+        moves = np.diff(kept)
+        out.write(f"code_start = {kept[0]}\ncode_min = {kept.min()}\ncode_max = {kept.max()}\ncode_end = {kept[-1]}\n"
+                  f"steps_up = {int(np.sum(moves > 0))}\nsteps_down = {int(np.sum(moves < 0))}\n")
+    else:
+        swing = np.ptp(np.interp(fine[fine > end - 1e-3], time, values["amp_x"]))
+        out.write(f"hold_start_v = {kept[0]:.4f}\nhold_min_v = {kept.min():.4f}\nhold_max_v = {kept.max():.4f}\n"
+                  f"hold_end_v = {kept[-1]:.4f}\ndivider_swing_mv = {1000 * swing:.1f}\n")
+    return misses
+
+
 # DECKS
 
 def stimulus(vdd):
@@ -387,26 +824,35 @@ def logic_instance():
 
 def control(stop_first, stop_last):
     return [".control", "set num_threads=1",
-            f"stop when time > {stop_first:.9g}", f"tran 1u {freq.LONGEST:g} 0 1u",
+            f"stop when time > {stop_first:.9g}", f"tran 1u {osc.LONGEST:g} 0 1u",
             "let last = time[length(time)-1]", 'echo "stopped_s = $&last"', "rusage all",
             "delete all", f"stop when time > {stop_last:.9g}", "resume",
             "let last = time[length(time)-1]", 'echo "stopped_s = $&last"', "rusage all",
             "quit", ".endc"]
 
 
-def core_deck(head, vdd, core, with_logic):
-    lines = freq.deck(head, core, vdd, trim.MID)
-    if with_logic:
+def core_deck(head, vdd, core, cell, joined=None):
+    """The osc bench's deck around the core, with a stand-in on the same VDD, VSS and CLK if joined names one."""
+    lines = osc.deck(head, core, vdd, trim.MID, cell=cell)
+    if joined == "logic":
         lines += [f".include {OUT / 'cells_both.spice'}", f".include {OUT / 'logic.spice'}",
                   *stimulus(vdd), logic_instance()]
+    elif joined:
+        lines += [f".include {OUT / f'cells_{joined}_joined.spice'}", f".include {OUT / f'{joined}.spice'}",
+                  *amp_sources(vdd), amp_instance(joined)]
     return lines
 
 
-def logic_deck(head, vdd):
-    bench = freq.deck(head, "unused.spice", vdd, trim.MID)
-    kept = [line for line in bench if line.split()[0].lower() in (".option", "vdd", "vss", "vclk")]
+def surroundings(vdd):
+    """The block's supplies, clock and options as the benches give them, without IBIAS and the trim code."""
+    kept = [line for line in bench.sources(vdd) if line.split()[0].lower() in (".option", "vdd", "vss", "vclk")]
     if len(kept) != 4:
-        raise BudgetError("freq.deck() no longer gives one .option, vdd, vss and vclk line")
+        raise BudgetError("bench.sources() no longer gives one .option, vdd, vss and vclk line")
+    return kept
+
+
+def logic_deck(head, vdd):
+    kept = surroundings(vdd)
     return ["budget: the stand-in of the amplitude loop's logic alone", f".include {head}",
             f".include {OUT / 'cells_logic.spice'}", f".include {OUT / 'logic.spice'}", *kept,
             *stimulus(vdd), logic_instance(), ".save v(clk) v(code0) v(xlogic.w0)"]
@@ -445,38 +891,67 @@ def prim_deck(head, vdd, cell, netlist):
     """COPIES of a primitive in a small circuit clocked at 100 kHz, as in the block."""
     if not netlist.is_file():
         raise BudgetError(f"{netlist}: missing; run make, or signoff extract signoff/prims.toml {cell}")
+    subcircuit = netcount.parse(netlist.read_text(), str(netlist)).get(cell.lower())
+    if subcircuit is None:
+        raise BudgetError(f"{netlist} defines no subcircuit {cell}")
+    ports = subcircuit.ports
+    ringed = ports[-1].upper() == "VSS"             # a guard ring's tap, on ground
     lines = [f"budget: {COPIES} copies of {cell} from {netlist}", f".include {head}", f".include {netlist}",
              ".option rshunt=1e15", f"vdd vdd 0 {vdd:g}"]
     step = f"100p 100p {trim.PERIOD / 2 - 100e-12:.6g} {trim.PERIOD:g}"
+    if cell.startswith("caparray"):
+        lines += [f"vcm vcm 0 {vdd / 2:g}", f"vck ck 0 pulse(0 {vdd:g} 0 {step})"]
     for k in range(COPIES):
+        ring = " 0" if ringed else ""
         if cell.startswith("pair"):
-            lines += [f"x{k} da{k} db{k} ga{k} gb{k} s{k} 0 {cell}",
+            lines += [f"x{k} da{k} db{k} ga{k} gb{k} s{k} 0{ring} {cell}",
                       f"rda{k} vdd da{k} 100k", f"rdb{k} vdd db{k} 100k", f"itail{k} s{k} 0 5u",
                       f"vga{k} ga{k} 0 pulse(0.895 0.905 0 {step})", f"vgb{k} gb{k} 0 0.9"]
         elif cell.startswith("mirror"):
-            lines += [f"x{k} in{k} out1{k} out2{k} vdd vdd {cell}",
+            lines += [f"x{k} in{k} out1{k} out2{k} vdd vdd{ring} {cell}",
                       f"iin{k} in{k} 0 pulse(9u 11u 0 {step})",
                       f"vo1{k} out1{k} 0 0.9", f"vo2{k} out2{k} 0 0.9"]
+        elif cell.startswith("caparray"):
+            # each group's bottom plate stepped by the clock through 1 kohm, its top plate held at VCM by 100 kohm
+            plates = [port for port in ports if port.upper() != "VSS"]
+            lines.append(f"x{k} {' '.join(f'{port.lower()}{k}' for port in ports[:-1])} 0 {cell}")
+            for port in plates:
+                net = f"{port.lower()}{k}"
+                if port.lower().endswith("_bot"):
+                    lines.append(f"r{net} ck {net} 1k")
+                else:
+                    lines.append(f"r{net} vcm {net} 100k")
+        elif cell == "ota":
+            # a unity-gain buffer stepped by 100 mV every half clock, loaded by 1 U
+            lines += [f"x{k} in{k} out{k} out{k} vdd 0 ib{k} ota", f"ib{k} ib{k} 0 0.25u",
+                      f"vin{k} in{k} 0 pulse(0.85 0.95 0 {step})",
+                      f"xc{k} out{k} 0 sky130_fd_pr__cap_mim_m3_1 W=10 L=10"]
         else:
             raise BudgetError(f"no bench for primitive {cell}")
-    lines.append(".save v(da0) v(in0)" if cell.startswith("pair") else ".save v(in0)")
+    saved = {"pair": ".save v(da0)", "mirror": ".save v(in0)", "caparray": ".save v(int_top0)", "ota": ".save v(out0)"}
+    lines.append(next(line for prefix, line in saved.items() if cell.startswith(prefix)))
     return lines
 
 
 # RUNNING
 
 def figures(output):
+    """The readings of ngspice's two rusage reports, each a list of the values printed under its label."""
     def values(label):
         return [float(v) for v in re.findall(rf"^\s*{re.escape(label)}\s*=\s*(\S+)", output, re.MULTILINE)]
 
-    transient = values("Transient analysis time")
-    points = values("Transient timepoints")
-    stopped = values("stopped_s")
-    expansion = values("Subckt and Param expansion time")
-    loading = values("Netlist loading time")
-    if len(transient) != 2 or len(points) != 2 or len(stopped) != 2:
-        raise BudgetError("ngspice's output lacks the two rusage reports; see the log")
-    return transient, points, stopped, (expansion or [float("nan")])[0], (loading or [float("nan")])[0]
+    found = {key: values(label) for key, label in (
+        ("transient", "Transient analysis time"), ("analysis", "Total analysis time (seconds)"),
+        ("points", "Transient timepoints"), ("iterations", "Transient iterations"),
+        ("all_iterations", "Total iterations"), ("stopped", "stopped_s"), ("equations", "Circuit Equations"),
+        ("fill_in", "Circuit fill-in non-zeroes"), ("expansion", "Subckt and Param expansion time"),
+        ("loading", "Netlist loading time"))}
+    for key in ("transient", "analysis", "points", "iterations", "all_iterations", "stopped"):
+        if len(found[key]) != 2:
+            raise BudgetError("ngspice's output lacks the two rusage reports; see the log")
+    for key in ("equations", "fill_in", "expansion", "loading"):
+        found[key] = (found[key] or [float("nan")])[0]
+    return found
 
 
 def run_binary(deck, lines, first, last):
@@ -491,14 +966,14 @@ def run_binary(deck, lines, first, last):
 
 
 def run_library(deck, lines, first, last):
-    """libngspice in this process, driven as brucell/freq.py drives it: stop, rusage, resume."""
+    """libngspice in this process, driven as brucell/osc.py drives it: stop, rusage, resume."""
     deck.write_text("\n".join(lines + [".end"]) + "\n")
     simulator = Ngspice()
     simulator.command("set num_threads=1")
     stops = []
     try:
         simulator.load(lines)
-        for stop, start in ((first, f"tran 1u {freq.LONGEST:g} 0 1u"), (last, None)):
+        for stop, start in ((first, f"tran 1u {osc.LONGEST:g} 0 1u"), (last, None)):
             time = simulator.run_until(stop, start)
             stops.append(f"stopped_s = {time[-1]:.9g}")
             simulator.command("rusage all")
@@ -516,15 +991,24 @@ def run(name, lines, out, engine="library"):
     after = resource.getrusage(resource.RUSAGE_SELF if engine == "library" else resource.RUSAGE_CHILDREN)
     log = OUT / f"{name}.log"
     log.write_text(output)
-    transient, points, stopped, expansion, loading = figures(output)
+    found = figures(output)
+    stopped, transient = found["stopped"], found["transient"]
     if stopped[0] < first or stopped[1] < last:
         raise BudgetError(f"the run stopped at {stopped} s, short of {first:g} and {last:g} s")
     simulated_ms = 1000 * (stopped[1] - stopped[0])
+    process = (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
+    points = found["points"][1] - found["points"][0]
+    iterations = found["iterations"][1] - found["iterations"][0]
     result = {"deck": name, "engine": engine, "cpu_s_per_ms": (transient[1] - transient[0]) / simulated_ms,
               "transient_s": transient[1] - transient[0], "simulated_ms": simulated_ms,
-              "timepoints": int(points[1] - points[0]), "warmup_transient_s": transient[0],
-              "expansion_s": expansion, "loading_s": loading,
-              "process_cpu_s": (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime),
+              "timepoints": int(points), "timepoints_per_ms": points / simulated_ms,
+              "iterations": int(iterations), "iterations_per_ms": iterations / simulated_ms,
+              "equations": found["equations"], "fill_in": found["fill_in"],
+              "warmup_transient_s": transient[0], "expansion_s": found["expansion"], "loading_s": found["loading"],
+              # the operating point: what the first report's analysis holds beyond its transient
+              "op_s": found["analysis"][0] - transient[0],
+              "op_iterations": int(found["all_iterations"][0] - found["iterations"][0]),
+              "process_cpu_s": process, "outside_transient_s": process - transient[1],
               "cpus": sorted(os.sched_getaffinity(0))}
     (OUT / f"{name}.json").write_text(json.dumps(result, indent=1) + "\n")
     for key, value in result.items():
@@ -533,57 +1017,96 @@ def run(name, lines, out, engine="library"):
     return result
 
 
+def default_core(netlist, cell):
+    """The core's netlist and subcircuit: wien_core where build/spice/wien_core.spice exists, else wien."""
+    if netlist is None:
+        cell = cell or ("wien_core" if CORE_NEXT.is_file() else "wien")
+        return ROOT / f"build/spice/{cell}.spice", cell
+    netlist = Path(netlist).resolve()
+    if cell is None:
+        cell = "wien_core" if netlist.is_file() and "wien_core" in defined(netlist) else "wien"
+    return netlist, cell
+
+
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="The stand-in of the amplitude loop's logic, and the CPU time "
-                                                 "of one ngspice over 100 counted clocks, for doc/budget.md.")
-    parser.add_argument("what", choices=["logic", "core", "both", "prim"],
-                        help="logic: write the stand-in and measure it alone; core: the core alone; "
-                             "both: core and stand-in in one deck; prim: a primitive, schematic or extracted")
+    parser = argparse.ArgumentParser(description="Stand-ins of the amplitude loop, and the CPU time of one ngspice "
+                                                 "over 100 counted clocks, for doc/budget.md.")
+    parser.add_argument("what", choices=["logic", "counter", "pump", "core", "both", "prim"],
+                        help="logic: the first logic's stand-in alone; counter, pump: the amplitude loop's "
+                             "stand-in with a counter or a charge pump, alone; core: the core alone; both: core "
+                             "and the logic's stand-in in one deck; prim: a primitive, schematic or extracted")
+    parser.add_argument("--joined", action="store_true", help="logic, counter, pump: the stand-in and the core "
+                                                              "in one deck (logic --joined is both)")
     parser.add_argument("--write-only", action="store_true", help="write the stand-in and its cells, run nothing")
-    parser.add_argument("--check", action="store_true", help="logic: run the stand-in alone over 170 clocks and "
-                                                             "print when it reaches each state")
-    parser.add_argument("--cell", default="pair_ota", help="prim: pair_ota or mirror")
+    parser.add_argument("--check", action="store_true",
+                        help="logic: run the stand-in alone over 170 clocks and print when it reaches each state; "
+                             f"counter, pump: run it alone over {CHECK_CLOCKS} clocks and print each half's decision")
+    parser.add_argument("--cell", help="prim: the primitive (default pair_ota); otherwise the core's subcircuit "
+                                       "(default wien_core where build/spice/wien_core.spice exists, else wien)")
     parser.add_argument("--netlist", help="prim: the netlist (default build/spice/CELL.spice)")
     parser.add_argument("--name", help="name of the deck in build/budget (default from the arguments)")
     parser.add_argument("--corner", default="tt", help="process: tt, ss, ff, sf or fs")
     parser.add_argument("--res", default="typical", help="resistor and capacitor corner: typical, high or low")
     parser.add_argument("--temp", type=float, default=27)
     parser.add_argument("--vdd", type=float, default=1.8)
-    parser.add_argument("--core", default=str(CORE), help="the core's netlist (default build/spice/wien.spice)")
+    parser.add_argument("--core", help="the core's netlist (default build/spice/CELL.spice)")
     parser.add_argument("--engine", choices=["library", "binary"], default="library",
-                        help="libngspice as the freq bench runs it (default), or the ngspice command")
+                        help="libngspice as the benches run it (default), or the ngspice command")
     arguments = parser.parse_args(argv)
-    core = Path(arguments.core).resolve()
-    netlist = Path(arguments.netlist).resolve() if arguments.netlist else ROOT / f"build/spice/{arguments.cell}.spice"
+    what = "logic" if arguments.what == "both" else arguments.what
+    joined = arguments.joined or arguments.what == "both"
+    with_core = what == "core" or (joined and what != "prim")
     try:
+        if arguments.check and (joined or what not in ("logic", "counter", "pump")):
+            raise BudgetError("--check runs a stand-in alone: logic, counter or pump, without --joined")
+        if what == "prim":
+            cell = arguments.cell or "pair_ota"
+            netlist = Path(arguments.netlist).resolve() if arguments.netlist else ROOT / f"build/spice/{cell}.spice"
+        else:
+            core, core_cell = default_core(arguments.core, arguments.cell)
         cells = kit_cells(kit_path())
         OUT.mkdir(parents=True, exist_ok=True)
         # ngspice writes its model checks (bsim4v5.out) into the working folder
         os.chdir(OUT)
         head = OUT / f"header_{arguments.corner}_{arguments.res}_{arguments.temp:g}.spice"
         head.write_text("\n".join(header(arguments.corner, arguments.res, arguments.temp, arguments.vdd)) + "\n")
-        if arguments.what != "prim":
+        if what == "prim":
+            digest = hashlib.sha256(netlist.read_bytes()).hexdigest()[:12] if netlist.is_file() else "missing"
+            print(f"netlist = {netlist}, sha256 {digest}")
+        elif with_core:
             if not core.is_file():
                 raise BudgetError(f"{core} is missing: run make first")
-            counted = netcount.count_file(core, "wien")
+            counted = netcount.count_file(core, core_cell)
             digest = hashlib.sha256(core.read_bytes()).hexdigest()[:12]
-            print(f"core = {core}, sha256 {digest}, {counted.mosfets} MOSFETs")
-        if arguments.what in ("logic", "both"):
+            print(f"core = {core}, subcircuit {core_cell}, sha256 {digest}, {counted.mosfets} MOSFETs")
+        if what == "logic":
             logic = write_logic(cells, core)
-            if arguments.what == "logic":
+            if not joined:
                 logic_report(logic, cells)
+        elif what in STANDINS:
+            parts, top = write_standin(cells, what, core)
+            if not joined:
+                standin_report(what, parts, top, arguments.vdd)
         if arguments.write_only:
             return 0
         if arguments.check:
-            check_logic(head, arguments.vdd, sys.stdout)
+            if what == "logic":
+                check_logic(head, arguments.vdd, sys.stdout)
+            else:
+                check_standin(what, head, arguments.vdd, sys.stdout)
             return 0
-        if arguments.what == "logic":
+        if what == "prim":
+            lines = prim_deck(head, arguments.vdd, cell, netlist)
+            name = arguments.name or f"prim_{cell}"
+        elif with_core:
+            lines = core_deck(head, arguments.vdd, core, core_cell, what if joined else None)
+            name = arguments.name or {"core": "core", "logic": "both"}.get(what, f"{what}_joined")
+        elif what == "logic":
             lines = logic_deck(head, arguments.vdd)
-        elif arguments.what in ("core", "both"):
-            lines = core_deck(head, arguments.vdd, core, arguments.what == "both")
+            name = arguments.name or "logic"
         else:
-            lines = prim_deck(head, arguments.vdd, arguments.cell, netlist)
-        name = arguments.name or (arguments.what if arguments.what != "prim" else f"prim_{arguments.cell}")
+            lines = amp_deck(head, arguments.vdd, what)
+            name = arguments.name or what
         run(name, lines, sys.stdout, arguments.engine)
     except (BudgetError, netcount.NetcountError) as problem:
         sys.stderr.write(f"budget: {problem}\n")

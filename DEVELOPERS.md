@@ -104,16 +104,17 @@ The figures of doc/prims.md on drains, couplings and stress come from the GDS an
 doc/budget.md counts transistors with brucell/netcount.py and measures CPU-s per simulated ms with
 tools/budget.py, one ngspice on one core each (never cores that sign-off runs use):
 
-    .venv/bin/python -m brucell.netcount build/spice/wien.spice wien --cells
+    .venv/bin/python -m brucell.netcount build/spice/wien_core.spice wien_core --cells
     taskset -c 4 .venv/bin/python tools/budget.py core
-    taskset -c 5 .venv/bin/python tools/budget.py logic
-    taskset -c 6 .venv/bin/python tools/budget.py both
+    taskset -c 5 .venv/bin/python tools/budget.py counter          (or pump; --joined puts it in the core's deck)
+    taskset -c 6 .venv/bin/python tools/budget.py prim --cell ota
     taskset -c 7 .venv/bin/python tools/budget.py prim --cell pair_ota --netlist build/budget/extracted/pair_ota.spice
 
-`logic` builds the stand-in of the amplitude loop's logic and prints its inventory; `logic --check` runs it
-alone and prints when it reaches each state. The kit's standard cells are copied into build/budget at each
-run and never committed. The extracted primitive comes from
-`signoff extract signoff/prims.toml pair_ota mirror --to build/budget/extracted`.
+`counter` and `pump` build the stand-ins of the amplitude loop's two realizations and print their inventory;
+`--check` runs one alone and prints each half-period's decision. `logic` and `both` are the first logic's stand-in.
+The kit's standard cells are copied into build/budget at each run and never committed. An extracted primitive comes
+from `signoff extract CONFIG CELL --to build/budget/extracted`, with CONFIG a copy of signoff/prims.toml that sets
+parasitics.
 
 ## The oscillator
 

@@ -7,281 +7,209 @@ iteration, and the cost of one iteration grows with the transistor count. We bud
 simulated ms, measured on the deck as the bench runs it, times the simulated ms of every bench, corner, sample
 and fault. Every part of the block enters the count:
 
-- the core as drawn today (build/spice/wien.spice): selector, gain stage, switches, clock generator, trim bank,
-  bias sinks and VCM, 778 transistors
-- a stand-in of the amplitude loop's logic at its planned size, 1532 transistors of sky130_fd_sc_hd cells, since
-  that logic is not drawn yet (DR-18)
-- a factor for Magic's extraction, estimated from two primitives, since the block has no layout yet.
+- the core as drawn today (build/spice/wien_core.spice): selector, gain stage, loop input branch, switches, clock
+  generator, trim bank, bias sinks and VCM, 396 transistors
+- stand-ins of the amplitude loop at both of its planned realizations, since that loop is not drawn yet
+- a factor for Magic's extraction, measured on a cell the project already lays out.
 
-Measured at tt on one core each, over 100 counted clocks after 10 warm-up clocks, for the core with its first
-clock line (nine clkdlybuf4s50_1, 838 transistors, commit 93ff9ee) and with the present one (one clkdlybuf4s50_1
-and an inv_1 loaded by 7 U, 778 transistors, commit e047873):
+## The core
 
-| deck | transistors | CPU-s per simulated ms, nine-cell line | transistors | CPU-s per simulated ms, present line |
-|---|---|---|---|---|
-| core alone | 838 | 142 | 778 | 77 |
-| stand-in alone | 1532 | 179 | 1532 | 179 |
-| core and stand-in in one deck | 2370 | 673 | 2310 | 440 |
+Measured at tt on one core each, over 100 counted clocks after 10 warm-up clocks, with tools/budget.py's `core`
+deck (the osc bench's deck: supplies, clock, IBIAS, mid trim code, `.option rshunt` and `.ic` on the orbit). The two
+netlists ran side by side at 00:23 UTC on 2026-12-25 (runs R1 and R2 below), so that they met the same load of the
+machine:
 
-The nine-cell line switched its 36 inner stages in turn at every clock edge, and ngspice took 80 of its 105 time
-points a clock within 50 ns of the edges. The present line switches twice an edge, which took the core's time
-points from 12 340 to 8 115 a ms and its Newton iterations from 61 477 to 34 401 (doc/wien.md, W-6).
+| netlist | transistors | time points a ms | Newton iterations a ms | CPU-s per simulated ms | expansion, CPU-s |
+|---|---|---|---|---|---|
+| wien of b0d7104, the OTA as first drawn | 778 | 8 115 | 34 401 | 85.5 | 11.3 |
+| wien_core of 155a89c, the OTA in wide fingers | 396 | 8 110 | 34 355 | 41.3 | 2.7 |
 
-The two parts together cost far more than the sum of the parts alone. Beside the core, the stand-in is
-evaluated at the joined deck's 39 000 Newton iterations a ms instead of its own 28 000, and each iteration of
-the joined deck costs 11.2 ms against 2.3 ms and 6.4 ms apart. A transistor therefore costs 0.10 CPU-s per
-simulated ms in the core, 0.12 in the stand-in alone and 0.19 in the joined deck, four to eight times the 0.025
-of Architecture section 6. The figure of the joined deck is the one to plan with, because every bench will carry
-the logic once it is drawn.
+The two take the same time points and Newton iterations within 0.2 %, so the ratio, 0.48, is the cost of one
+iteration. At ss_hot the new core costs 41.2 CPU-s per ms (R3). The absolute figure moves with the load of the
+machine: the same old netlist read 77 CPU-s per ms at e047873 and 60 at review over 20 clocks with fewer cores busy,
+and the new one 34.6 at 23:37 UTC with every core busy. We read the figures as good to about 20 % and the ratio
+of a side-by-side pair as good to about 5 %. On the scale of the review's 60 CPU-s per ms for the old core, the new
+one costs about 29, against the budget of about 30.
 
-## How the figures are measured
-
-`tools/budget.py` writes each deck into build/budget and runs it in libngspice, as brucell/freq.py does, with
-`set num_threads=1`. The core's deck is brucell/freq.py's `deck()` unchanged: the same supplies, 100 kHz clock,
-IBIAS, mid trim code, `.option rshunt` and `.ic` on the orbit. The joined deck adds the stand-in to it on the same
-VDD, VSS and CLK. The stand-in's deck keeps only deck()'s supplies, clock and option. Each run stops after 10
-clocks (`stop when`, then `tran 1u 0.03 0 1u`, as the bench starts), prints `rusage all`, resumes to 110 clocks
-and prints `rusage all` again. The figure is the difference of the two "Transient analysis time" readings, so
-it is the transient's own time over exactly 1 ms, with netlist expansion and the operating point left out. The
-ngspice command in batch mode gives the same figure within 1 % (136.5 against 135.7 CPU-s per ms and the same
-10 529 time points, R7).
-
-The kit's standard cells are copied at run time from
-$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice into build/budget, only those the deck
-uses. The models are those of $PDK_ROOT/sky130A/libs.tech/combined, in the header that signoff writes for a run.
-
-The present core was copied from build/spice/wien.spice as built at e047873 (sha256 1642a7942721), and the first
-one from the working tree at 15:08 UTC (sha256 da9ae584b2dd, nine clkdlybuf4s50_1 delay cells), so that every deck
-of a series saw one netlist. Earlier netlists of the same day gave 136 and 627 CPU-s per ms for the core and the
-joined deck (nine dlygate4sd3_1 delay cells, 838 transistors), and 100, 161 and 584 for the core, the stand-in and
-the joined deck (six delay cells, 810 transistors, R13). We read the figures as good to about 20 %, since other
-simulations ran on the other cores during every run: the present core read 60 CPU-s per ms over 20 clocks with
-fewer of them busy. At ss_hot the core costs about what it costs at tt: 142 CPU-s per ms on the nine-cell line
-(R4), 70 on the present one (R11).
-
-Besides the transient, each run pays netlist expansion and the operating point once:
-
-| deck | time points a ms | Newton iterations a ms | expansion, s | CPU-s outside the transient |
-|---|---|---|---|---|
-| core alone, nine-cell line | 12 340 | 61 477 | 20 | 22 |
-| core alone, present line | 8 115 | 34 401 | 10 | 21 |
-| stand-in alone | 6 394 | 28 097 | 41 | 42 |
-| core and stand-in, nine-cell line | 12 746 | 68 397 | 105 | 117 |
-| core and stand-in, present line | 8 285 | 39 363 | 95 | 152 |
-
-Runs R1 to R3 and R10 below. The expansion of the joined deck alone takes one and a half to two CPU-minutes a run.
+The OTA alone, ten copies as unity-gain buffers stepped every 5 us (doc/ota.md): 100.2 CPU-s per ms as first drawn
+and 25.4 in wide fingers (R4, R5), a ratio of 0.25 for 0.41 of the transistors.
 
 ## Transistors by part
 
-From `.venv/bin/python -m brucell.netcount build/spice/wien.spice wien --cells` (R12; R5 on the nine-cell line) and tools/budget.py's
-inventory of the stand-in (R2). Dummies and every finger count as transistors.
+From `.venv/bin/python -m brucell.netcount build/spice/wien_core.spice wien_core --cells` at 155a89c. Dummies and
+every finger count as transistors.
 
 | part | content | transistors | MIM units |
 |---|---|---|---|
-| XFIRST | OTA, 4 transmission gates | 162 | 12 |
-| XSECOND | OTA, 20 transmission gates, 4 trim inverters | 202 | 27 |
-| XSTAGEA | OTA, 8 transmission gates | 170 | 8 |
-| XSTAGEB | OTA, 8 transmission gates | 170 | 5 |
+| XFSEL | fsel: two OTAs, 16 transmission gates, 4 trim inverters | 174 | 38 |
+| XLOOP | the loop input branch, 4 transmission gates | 8 | 1 |
+| XSTAGEA | OTA, 8 transmission gates | 79 | 8 |
+| XSTAGEB | OTA, 8 transmission gates | 79 | 5 |
 | XCLOCK | clkdlybuf4s50_1, 2 nand2_1, 2 nor2_1, 6 inv_1, 7 U on the loaded inverter | 36 | 7 |
-| XBIAS | mirror 4:1:1:1:1, two dummies a side | 36 | 0 |
+| XBIAS | mirror 4:1:1:1:1 in units of two fingers, a dummy a side | 18 | 0 |
 | XVCM | two nfets in series | 2 | 8 |
-| core | | 778 | 67 |
-| stand-in of the amplitude loop's logic | 29 flip-flops, 111 gates | 1532 | 0 |
-| block | | 2310 | 67 |
+| wien_core | | 396 | 67 |
 
-By kind, the core's 778 are four OTAs of 154 (616), 40 transmission gates (80), the clock generator (36), the
-trim inverters (8), the bias mirror (36) and VCM (2). tests/test_netcount.py holds this hand count against the
-built netlist.
+By kind, the core's 396 are four OTAs of 63 (252), 40 transmission gates (80), the clock generator (36), the trim
+inverters (8), the bias mirror (18) and VCM (2), against 778 as first drawn (four OTAs of 154, and the bias mirror
+36). tests/test_netcount.py holds this hand count against the built netlist, and the core at 400 at most.
 
-## The stand-in of the amplitude loop's logic
+## Stand-ins of the amplitude loop
 
-We count the logic from the start-up rule of doc/study.md and Architecture section 1, with the growth read
-through a 16-entry table and no divider, and with each function in the fewest kit cells we could find. The
-stand-in is a working netlist, not a pile of idle cells, driven by comparator outputs from sources.
-tools/budget.py builds it gate by gate. Run alone over 170 clocks (R8), it releases reset at 30 us, ends its first
-window at 820 us, arms at 830 us, starts timing at 840 us, arrives at 1110 us with code 55 from the table, and
-steps the code to 56 at the next window's end. The sources reach 0.95 Vref before the timer's first step, so the
-timer does not count in that run.
+The plan compares two realizations of the amplitude loop's code (Architecture, section 1): a 7-bit bank driven by a
+saturating up/down counter of sky130_fd_sc_hd cells, or a charge pump on a hold capacitor that steers a MOS varactor
+in a capacitive divider. tools/budget.py builds a working stand-in of each, with the analog parts that both need at
+their planned kind and count, and drives it from a source in place of VOUT (a 1591.55 Hz sine whose amplitude swings
+from 160 to 240 mV over 3 ms). Its inventory (`tools/budget.py counter --write-only`, `pump --write-only`):
 
-| function | flip-flops | gates | how |
+| part | what it is | transistors | MIM units |
 |---|---|---|---|
-| reset synchronizer | 2 | 0 | RSTN released on the clock |
-| window counter, 80 clocks | 7 | 25 | incrementer, clear at count 79, a timer tick at 39 and 79 |
-| code, 7 bits | 7 | 38 | up or down at a window's end after arrival, held at 0 and 127, start code 100 on reset (three set and four reset flip-flops), the table's code loaded on arrival, complements for the bank |
-| arrival state | 2 | 9 | waiting, armed (a window read under 2 x Vref/8), timing (past Vref/8), arrived (0.95 Vref) |
-| growth timer | 4 | 9 | counts ticks of 40 clocks while timing, saturates at 15 |
-| 16-entry table | 0 | 23 | code to load for each timer count, two-level NAND logic on the timer's bits |
-| comparator samples | 7 | 0 | both trackers, the peak-to-peak comparator, both limiter comparators, the Vref/8 and the arming levels |
-| limiter and trackers | 0 | 6 | drop on either limiter comparator, tracker update or reset at the window start, complements |
-| clock buffer | 0 | 1 | clkbuf_4 for 29 clock pins |
-| total | 29 | 111 | 1532 transistors: 796 in flip-flops (dfrtp_1, dfstp_1, dfxtp_1), 736 in gates |
+| CLOCK | CLK's complement, the latches' 1 ns precharge, phase 1 delayed | 53 | 1 |
+| SIGN, PEAK, LIMIT, CLAMP, CMPH, CMPL | six clocked comparators: preamplifier, latch, SR latch, input and offset switches; the threshold ones take Vref from a ratio of trim units switched from VCM to a rail (200, 189.5 and 211.8 mV) | 204 | 126 |
+| TRACKH, TRACKL, BIAS | the trackers' switches and 8 U each, the preamplifiers' bias diode | 7 | 16 |
+| HALF | sign a clock back, crossing, peak flag, beyond flags, rails, tracker gates (17 kit cells) | 152 | 0 |
+| COUNT, counter only | reset synchronizer, 7-bit saturating up/down counter, the code's complements (41 kit cells) | 480 | 0 |
+| STEER and PUMP, pump only | the pump's switch drives (4 kit cells); up and down sources and switches, varactor pfet W 5 L 5 with drain, source and well tied, 20 U hold, 2 U divider | 32 | 22 |
+| counter stand-in | | 896 | 143 |
+| pump stand-in | | 448 | 165 |
 
-The table holds 100 - round(13 520 / n) read at the middle of each 40-clock step and clamped to the codes 55 to
-82 that the 40 samples need: 55 for the first eight steps, then 60, 64, 68, 71, 73, 75, 77 and 78. Steps of 40
-clocks from the Vref/8 crossing spend half the table on the clamp and reach only cut 22, so the drawn logic
-should start the timer later or step it faster. The count does not change with that choice.
+Both are over the plan's ceilings for wien_amp, 800 transistors with the counter and 300 without; the six
+comparators alone take 204. Neither decides cleanly: over 300 clocks alone (`counter --check`, `pump --check`) 2 to
+7 % of the comparators' decisions differ from what the source asks, since ngspice steps over a latch that switches
+inside a step of several ns. They switch every clock as the loop will, so we take their cost, not their decisions.
 
-Left out of the count: the scaling of the cut by the trim code (DR-20), which needs the trim code in the table
-(256 entries, or a second table), the sequencing of the comparators' offset cancellation beyond the existing
-phases, and the switches that RSTN closes. The count is therefore a floor. Removing the divider saved its
-gates, not its flip-flops: DR-18 counted 28 flip-flops with the divider, and the table form still needs 29.
+Measured at tt on cores 6 and 7 with the method of the core (R7 to R12), stand-in netlists sha256 5d3ceff44e3e
+(counter) and 92c17265abfe (pump), the core of 155a89c (fd80d9fc22cd):
+
+| deck | transistors | time points a ms | Newton iterations a ms | CPU-s per simulated ms | the parts alone, summed | joined over summed |
+|---|---|---|---|---|---|---|
+| wien_core alone | 396 | 8 110 | 34 355 | 37.8 | | |
+| counter stand-in alone | 896 | 11 716 | 69 369 | 215.6 | | |
+| pump stand-in alone | 448 | 11 369 | 64 726 | 77.8 | | |
+| wien_core and the counter | 1292 | 13 012 | 75 829 | 430.3 | 253.4 | 1.70 |
+| wien_core and the pump | 844 | 12 814 | 73 974 | 232.2 | 115.6 | 2.01 |
+
+The same decks on the core as first drawn (778 transistors) cost 590.5 and 380.2 CPU-s per ms joined. Our own
+repeats of the four stand-in decks at 01:40 UTC on cores 2 to 5 read 238, 82, 488 and 236 CPU-s per ms, within the
+20 % that the load of the machine leaves.
+
+The stand-ins set the joined deck's pace: alone each takes 11 400 to 11 700 time points and 65 000 to 69 000
+iterations a ms against the core's 8 110 and 34 355, and joined the core is evaluated at 12 800 to 13 000 time points
+a ms, near twice as often as alone. The comparators decide on CLK's fall, which adds a second burst of fine steps in
+every clock; a loop that decides on the core's own edges would share them. ngspice 45 also takes CLK's rise in one
+large step at some exact multiples of 10 us (12 times in 3 ms, about 7 ns in the core's own deck), so a latch that
+switches there can settle at random; the drawn loop will meet that in the osc bench too.
 
 ## Extraction
 
-Magic keeps every finger as a device, so extraction adds no transistors, but with parasitics = "rc" it splits
-every net into pieces joined by resistors and loads them with capacitors. We compared ten copies of a
-primitive in a small deck clocked at 100 kHz (the pair with a 5 uA tail, resistor loads and a 10 mV step on one
-gate, the mirror with 10 uA +- 1 uA into its input), on the schematic and on Magic's netlist from
-`signoff extract`. Counts are from brucell/netcount.py, one copy each. Equations are ngspice's, for the ten
-copies (R6).
+Magic keeps every finger as a device, so extraction adds no transistors; with parasitics = "rc" it splits every net
+into pieces joined by resistors, with "c" it adds only capacitors. We extracted three cells that the project lays
+out, with scratch copies of signoff/prims.toml set to each (`taskset -c 7 signoff extract CONFIG pair_ota pair_ptap
+mirror_ptap caparray -j 1`), and ran ten copies of each at 100 kHz in tools/budget.py's `prim` deck (R13). Counts are
+from brucell/netcount.py, one copy each; equations and fill-in are ngspice's for the ten copies.
 
-| primitive | netlist | MOSFETs | resistors | capacitors | nodes | equations | CPU-s per ms |
-|---|---|---|---|---|---|---|---|
-| pair_ota | schematic | 12 | 0 | 0 | 6 | 673 | 1.90 |
-| pair_ota | extracted | 12 | 331 | 54 | 67 | 1283 | 6.67 |
-| mirror | schematic | 20 | 0 | 0 | 5 | 1053 | 0.82 |
-| mirror | extracted | 20 | 594 | 54 | 112 | 2123 | 4.91 |
+| cell | netlist | resistors | capacitors | nodes | equations | fill-in | time points a ms | CPU-s per ms | against the schematic |
+|---|---|---|---|---|---|---|---|---|---|
+| pair_ota | schematic | 0 | 0 | 6 | 673 | 200 | 4174 | 2.61 | 1 |
+| pair_ota | "c" | 0 | 15 | 6 | 673 | 160 | 4174 | 3.25 | 1.25 |
+| pair_ota | "rc" | 331 | 54 | 67 | 1283 | 5910 | 4174 | 8.50 | 3.26 |
+| mirror_ptap | schematic | 0 | 0 | 6 | 1053 | 0 | 1016 | 1.35 | 1 |
+| mirror_ptap | "c" | 0 | 14 | 6 | 1053 | 0 | 1016 | 0.99 | 0.73 |
+| mirror_ptap | "rc" | 592 | 54 | 112 | 2113 | 14 576 | 1016 | 5.52 | 4.1 |
+| caparray | schematic | 0 | 55 MIM | 13 | 127 | 0 | 5386 | 0.35 | 1 |
+| caparray | "c" | 2 | 55 MIM + 67 | 14 | 137 | 60 | 7196 | 0.97 | 2.8 |
+| caparray | "rc" | 1403 | 55 MIM + 232 | 174 | 1737 | 11 132 | 6772 | 55.3 | 159 |
 
-The time points and Newton iterations were the same on both netlists, so the ratio is the cost of one
-iteration: 3.5 for the pair and 6.0 for the mirror. In both the extracted netlist spends most of the added
-time in factoring the matrix (fill-in from the resistor meshes, 5910 and 15 294 entries against 200 and 0).
-
-We take 5 as the factor for the block, as an estimate. The OTAs, three quarters of the core, are rows like
-these with nodes multiplied by 11 to 22, and the routing between the parts, the shields and the capacitor
-arrays' plates will add nodes that neither primitive has. The factor applies to the transient and is to be
-replaced by a measurement on the first extracted OTA.
+Our own repeat on the OTA's rows (`signoff extract` of pair_ota, mirror_tail and pair_ptap, 00:45 UTC on cores 2 to
+4) read 1.48, 0.94 and 1.36 for "c" and 3.9, 4.2 and 2.8 for "rc". "c" costs the rows about what their schematic
+costs (0.7 to 1.5, the mirror's runs last about a second, so its figure is mostly noise), "rc" three to four times,
+through the fill-in of its resistor meshes at the same time points. On the capacitor array "rc" is extreme, 1403
+resistors a copy and 159 times the schematic, and "c" still costs 2.8 times, from more time points. The block is
+therefore extracted with "c", as the plan has it, and we take 1.5 as its factor until an extracted OTA and array
+replace the estimate; "rc" on the arrays would not fit any budget.
 
 ## Count for signoff/wien.toml
 
-The CI configuration holds three benches: freq at tt, ss_hot, ff_cold and 3 Monte Carlo samples at tt, and the
-trim sweep and the loop gain at tt. A freq run takes 10 warm-up clocks, then for each measured code
-ceil(3 / (0.9 x f0 x 10 us)) clocks with f0 from the capacitor law at the run's capacitor corner, and 10 warm-up
-clocks after each code change. The search measures mid code and the predicted code, and then the code beside the
-better one while that keeps improving, so a run measures two codes where the block lands on its predicted code and
-three where it does not: 4.4 ms or 6.8 ms. The trim sweep measures six codes the same way (12.8 ms); the loop gain
-settles and fits five frequencies (8.6 ms).
+CI at commit b24196b on a fresh clone (`env -i HOME=$(mktemp -d) PATH=$PATH PDK_ROOT=$PDK_ROOT PDK=$PDK taskset -c
+0,1 bash .ci/run`, 23:52 to 00:10 UTC, exit 0 in 17 min 28 s; a helper's simulations ran on cores 6 and 7). Each
+line is one item; CPU-s are the bench's own process time, netlist and operating point included, or signoff's
+seconds of wall time for a check:
 
-Measured in the sign-off of signoff/wien.toml in CI on a clone of commit f5ba1d0 (`taskset -c 2,3 bash .ci/run`,
-17:15 UTC, a second CI and the crossings on the other cores); CPU-s are the bench's own process time, netlist and
-operating point included:
+| item | corner, sample | simulated ms | CPU-s | wall, 2 cores |
+|---|---|---|---|---|
+| make from clean, with the venv | | | | not timed apart; make, the tests, prims and ota took about 4 minutes together |
+| pytest, 1182 tests | | | | 37 s |
+| prims: DRC, LVS, extraction of 20 cells | | | | 16, 16 and 19 s |
+| prims: spec | tt, ss_hot, ff_cold, 100 samples | | | 110 s |
+| ota: spec | five corners, 100 samples | | | 61 s |
+| osc on wien | tt | 2.20 | 78 | |
+| osc on wien | ss_hot | 2.20 | 86 | |
+| osc on wien | ff_cold | 2.19 | 92 | |
+| osc on wien | tt, sample 1 | 2.20 | 95 | |
+| osc on wien | tt, sample 2 | 2.20 | 76 | |
+| osc on wien | tt, sample 3 | 2.20 | 77 | |
+| trimsweep on wien_core | tt | 12.79 | 476 | |
+| loopgain on wien_core | tt | 8.57 | 378 | |
+| wien: spec, the eight runs above | | 34.55 | 1357 | 743 s |
+| fault dropped_int_unit: check-f0, clean | tt | 0.74 | 34 | |
+| fault dropped_int_unit: check-f0, faulted | tt | 0.74 | 34 | |
+| fault trim_switch_open: check-trim, clean | tt, AC | | 5 | |
+| fault trim_switch_open: check-trim, faulted | tt, AC | | 4 | |
+| wien: faults, the four runs above with their builds | | | | 72 s |
+| whole CI | | | | 17 min 28 s |
 
-| bench | corner | sample | codes measured | simulated ms | CPU-s | CPU-s per ms |
-|---|---|---|---|---|---|---|
-| freq | tt | | 8, 9 | 4.42 | 329 | 74 |
-| freq | ss_hot | | 8, 7 | 4.38 | 306 | 70 |
-| freq | ff_cold | | 8, 9 | 4.40 | 309 | 70 |
-| freq | tt | 1 | 8, 7 | 4.38 | 324 | 74 |
-| freq | tt | 2 | 8, 9 | 4.42 | 348 | 79 |
-| freq | tt | 3 | 8, 9 | 4.42 | 328 | 74 |
-| trimsweep | tt | | 8, 0, 1, 2, 4, 15 | 12.79 | 977 | 76 |
-| loopgain | tt | | | 8.57 | 839 | 98 |
-| total | | | | 47.8 | 3760 (62.7 minutes) | 79 |
-| fault dropped_int_unit, freq | tt | | 8, 14, 13 | 6.82 | 538 | 79 |
-| fault dropped_int_unit, freq | ss_hot | | 8, 13, 14 | 6.84 | 407 | 60 |
-| fault dropped_int_unit, freq | ff_cold | | 8, 14, 13 | 6.79 | 480 | 71 |
+The osc runs measure one code each, 2.2 ms, where the core of b0d7104 measured two (4.4 ms), because the search now
+measures the code beside the predicted one only past half a step of the law. The faults gate CI again for 72 s,
+where re-simulating the row took 24 minutes at f5ba1d0. CI at ea21a9d took 36 minutes on 2 cores without its faults.
 
-The spec took 1980 s of wall time on 2 cores. The loop gain costs more a ms than the rest, since it carries a fifth
-OTA (the copy of stage A on O2). signoff then ran the fault dropped_int_unit's three freq runs one after another, on
-one core (1460 s), and stopped trim_switch_open at once, because a goal cannot catch a fault; that CI took 62 minutes
-and failed on it. Both faults now run only with --release (signoff/wien.toml), and trim_switch_open runs the own
-check tools/trimcheck.py, one or two trim sweeps of about 16 minutes each. On the nine-cell clock line the six freq
-runs took 3635 CPU-s (sign-off at 93ff9ee), 1.9 times the 1944 of the present line.
+## Count of the next steps
 
-## Projections
+The benches that the amplitude loop brings to CI, on the joined rates above at tt. Where the plan gives a rule and not
+a length, the length is our estimate and is marked so.
 
-CI runs `make test` on 2 cores: make and pytest (about 1.5 minutes), then signoff on prims (about 1.5 minutes of
-wall time), ota (about 2.5 minutes) and wien.
-
-| CI, 2 cores | wien, wall minutes | whole CI, wall minutes | budget |
-|---|---|---|---|
-| core, schematic, nine-cell line, freq only (45e3ace) | 31.5 | 36.2 | 45 |
-| core, schematic, present line, three benches (ea21a9d) | 31.4 | 36.2 | 45 |
-| the same, with both faults in CI | about 71 to 87 | about 76 to 92 | 45 |
-| core and logic, schematic | 175 | 181 | 45 |
-| core, extracted | 157 | 163 | 45 |
-| core and logic, extracted | 876 | 882 | 45 |
-
-The last three rows scale the 47.8 ms of the three benches by the CPU-s per ms of the first table of this note
-(440 for core and logic, 79 for the core as the benches ran, times 5 for extraction).
-
-signoff/wien-full.limits.toml runs freq at 15 corners (tt, ss, ff, sf and fs at -40, 27 and 125 C) and 40
-samples at tt, 55 runs of 4.4 to 6.8 ms, on 8 cores in seven rounds:
-
-| wien-full, 8 cores, freq only | CPU-minutes | wall minutes | budget |
-|---|---|---|---|
-| core, schematic, two codes a run | 319 | 40 | 150 |
-| core, schematic, three codes a run | 493 | 62 | 150 |
-| core and logic, schematic | 2743 | 343 | 150 |
-| core, extracted | 2463 | 308 | 150 |
-| core and logic, extracted | 13 717 | 1715 | 150 |
-
-## Planned benches
-
-The benches of the next steps, with the simulated time that Architecture section 3 plans or implies and their
-cost at 440 CPU-s per ms, core and logic on the schematic. Where section 3 gives a rule and not a length, the
-length is our estimate and is marked so. The trim sweep, the loop gain and the fault dropped_int_unit are measured.
-
-| bench | runs | simulated ms a run | from | CPU-minutes | share |
+| item | runs | simulated ms a run | from | CPU-s, pump | CPU-s, counter |
 |---|---|---|---|---|---|
-| freq | 6 in CI (3 corners, 3 samples) | 6.60 | the schedule above | 290 | 22 % |
-| osc | 6 in CI (3 corners, 3 samples) | 6.4 | estimate: 8 windows of 80 clocks until the code has turned twice | 282 | 21 % |
-| startup, 5 mV kick | 1 in CI (tt) | 14.4 | the study's longest settle_ms from 5 mV | 106 | 8 % |
-| startup, RSTN at full amplitude | 1 in CI (tt) | 16.0 | estimate: 2 windows at 400 mVpp, then the 14.4 ms settle | 117 | 9 % |
-| trimsweep | 1 in CI (tt) | 12.79 | measured | 94 | 7 % |
-| loopgain | 1 in CI (tt) | 8.57 | measured | 63 | 5 % |
-| fault dropped_int_unit | 3 at a release | 6.82 | measured | 150 | 11 % |
-| fault trim_switch_open | 2 at a release | 12.79 | trimsweep, clean and with the fault | 188 | 14 % |
-| fault n_cap_2 | 1 at a release | 6.4 | osc, once the entry is written | 47 | 4 % |
-| total | | 182.2 ms in all | | 1336 | 100 % |
+| osc on wien, to the code's second reversal and over a whole dither cycle, with the trim search | 6 (3 corners, 3 samples) | 10 | estimate: 2 ms to the reversals, about 10 periods of dither (6.3 ms), one window of the search | 13 930 | 25 820 |
+| startup on wien, 5 mV kick | 1 (tt) | 14.4 | the study's longest settle_ms from 5 mV | 3 340 | 6 200 |
+| trimsweep on wien_core | 1 (tt) | 12.79 | measured | 476 | 476 |
+| loopgain on wien_core | 1 (tt) | 8.57 | measured | 378 | 378 |
+| the faults' checks, each clean and faulted | 4 | 0.74 or AC | measured | 78 | 78 |
+| n_cap_2 on wien, the amplitude row once, one core | 1 (tt) | 10 | estimate, as osc | 2 320 | 4 300 |
 
-The benches in CI come to 952 CPU-minutes, 476 minutes on 2 cores. The faults guard_gap and pair_abab are judged
-by `bru check` and simulate nothing. The full startup runs (1 mV, every corner, codes 3, 8 and 13, up to 20 ms
-each) belong to wien-full and are not in this table.
+| CI on 2 cores | pump, minutes | counter, minutes |
+|---|---|---|
+| wien's spec, two runs at a time | 151 | 274 |
+| faults, one at a time | 40 | 73 |
+| make, tests, prims and ota (CI at b24196b) | 4 | 4 |
+| whole CI, schematic | 195 | 351 |
+| whole CI, extracted with "c" at 1.5 | about 290 | about 525 |
+| budget | 60, planned at 50 | 60, planned at 50 |
 
-## Over budget
-
-- The core alone, on its schematic, fits CI with its three benches: 31.4 minutes for wien's spec and 36.2 for the
-  whole CI at ea21a9d. The two faults do not fit: signoff runs a fault's simulations one at a time after the spec, and dropped_int_unit alone took 24
-  minutes. They run with --release, outside CI.
-- With the amplitude loop's logic at its planned size, the benches planned for CI need 952 CPU-minutes, 476
-  minutes on 2 cores: ten times the budget before extraction, about fifty times after it.
-- wien-full fits its 150 minutes only for freq on the core's schematic (40 to 62 minutes), with no other bench.
-- The stand-in is twice the core in transistors, and beside it a simulated ms costs 5.7 times the core's alone.
-  The logic as planned is the largest single cost of the block, so the next step must shrink it or simulate it
-  apart from the analog core before the amplitude loop's benches can enter CI.
-
-## Other findings
-
-- At the ss corner, at -40, 27 and 125 C, ngspice stops before the transient of any deck that holds the kit's
-  dlygate4sd3_1: the BSIM4 check of its pfet_01v8_hvt of W 0.42 L 0.5 finds Dsub and Pclm negative, a fatal
-  error (R9). fs, sf, tt and ff at 125 C pass the check. clkdlybuf4s50_1, the delay cell of the netlist measured
-  here, passes it at ss, 125 C, and the core runs at ss_hot (R4).
-- ngspice writes bsim4v5.out into its working folder when a model check warns. tools/budget.py runs in
-  build/budget for that reason, and the freq bench moves into signoff's run folder before it starts ngspice.
+Neither realization fits as stood in. For the whole CI to stay within 50 minutes with these benches, the joined
+deck may cost at most about 48 CPU-s per simulated ms on the schematic, the core's 38 and 10 more for the whole
+loop; the pump's stand-in joined costs near five times that and the counter's near nine times. The pump is the cheaper by half, in
+transistors and in the joined rate, and the counter alone costs more than the core and the pump together. What the
+next step must cut, in order of weight: the comparators' own time points (decisions on the core's edges, not on
+CLK's fall), the comparators' count and size, and the osc bench's simulated time; the count is to be taken again on
+the drawn loop before its benches enter CI (DR-26).
 
 ## Runs
 
-Every run on 2026-12-24, each ngspice on one core (taskset -c 4 to 7, `set num_threads=1`), other cores busy
-with other simulations. R1 to R9 and R13 ran on a working tree based on commit 6a8b77e to 93ff9ee and, unless
-named, on the copy build/budget/wien_core2.spice of build/spice/wien.spice (sha256 da9ae584b2dd, 838
-transistors); R10 to R12 on the netlist of e047873, copied to build/budget/wien_core7.spice (sha256 1642a7942721,
-778 transistors), with two CI runs on cores 0 to 3.
+Every run on 2026-12-24 and 25, each ngspice on one core with `set num_threads=1`.
 
 | run | command | UTC |
 |---|---|---|
-| R1 | `taskset -c 4 .venv/bin/python tools/budget.py core --core build/budget/wien_core2.spice --name core2_tt` | 15:16 to 15:19 |
-| R2 | `taskset -c 5 .venv/bin/python tools/budget.py logic --name logic_tt` | 14:43 to 14:48 |
-| R3 | `taskset -c 6 .venv/bin/python tools/budget.py both --core build/budget/wien_core2.spice --name both2_tt` | 15:16 to 15:31 |
-| R4 | `taskset -c 7 .venv/bin/python tools/budget.py core --core build/budget/wien_core2.spice --corner ss --res high --temp 125` | 15:16 to 15:19 |
-| R5 | `.venv/bin/python -m brucell.netcount build/spice/wien.spice wien --cells` | 15:10 |
-| R6 | `taskset -c 7 signoff extract signoff/prims.toml pair_ota mirror --to build/budget/extracted`, then `taskset -c 4 .venv/bin/python tools/budget.py prim --cell CELL` with and without `--netlist build/budget/extracted/CELL.spice`, for pair_ota and mirror | 10:43, 14:53 to 14:54 |
-| R7 | R1 and R3 on the netlist of 14:36 (sha256 26bd3b14c728, dlygate4sd3_1), R1 also with `--engine binary` | 14:43 to 14:57 |
-| R13 | R1 to R3 with `--engine binary` on the netlist of 10:03 (810 transistors) | 10:46 to about 11:00 |
-| R8 | `taskset -c 5 .venv/bin/python tools/budget.py logic --check` | 15:16 to 15:20 |
-| R10 | `taskset -c 4 .venv/bin/python tools/budget.py core --core build/budget/wien_core7.spice --name core7_tt` and `taskset -c 5 ... both --core build/budget/wien_core7.spice --name both7_tt` | 17:34 to 17:48 |
-| R11 | `taskset -c 6 .venv/bin/python tools/budget.py core --core build/budget/wien_core7.spice --corner ss --res high --temp 125 --name core7_ss` | 17:34 to 17:36 |
-| R12 | `.venv/bin/python -m brucell.netcount build/spice/wien.spice wien --cells` on the netlist of e047873 | 18:12 |
-| R9 | `ngspice -b` on one dlygate4sd3_1 with a clocked input and tools/budget.py's header at ss (high) for -40, 27 and 125 C, and at fs, sf, tt and ff at 125 C | 15:00 |
+| R1 | `taskset -c 2 .venv/bin/python tools/budget.py core --core build/budget/wien_core_155a89c.spice --cell wien_core` (build/spice/wien_core.spice of 155a89c, sha256 fd80d9fc22cd) | 00:23 |
+| R2 | `taskset -c 3 .venv/bin/python tools/budget.py core --core build/budget/wien_b0d7104.spice --cell wien` (build/spice/wien.spice of b0d7104, sha256 1642a7942721) | 00:23 |
+| R3 | R1 with `--corner ss --res high --temp 125`, on core 4 | 00:23 |
+| R4, R5 | `taskset -c 2 .venv/bin/python tools/budget.py prim --cell ota --netlist build/before/ota.spice` (b0d7104, sha256 2a3327cdb95d) and the same on core 3 with build/spice/ota.spice of 155a89c | 02:07 |
+| R7 to R9 | `taskset -c 6 or 7 .venv/bin/python tools/budget.py core --core build/budget/wien_core_a.spice --cell wien_core`, `counter`, `pump` (the core a copy of 155a89c's, sha256 fd80d9fc22cd) | 01:23 to 01:38 |
+| R10, R11 | `... tools/budget.py counter --joined --core build/budget/wien_core_a.spice --cell wien_core` and `pump --joined` the same | 01:37 to 01:46 |
+| R12 | R7 to R11 on the core of b0d7104 (`--core build/budget/wien_778.spice --cell wien`, sha256 1642a7942721) | 01:23 to 01:37 |
+| R13 | `taskset -c 6 .venv/bin/python tools/budget.py prim --cell CELL [--netlist build/budget/extracted_c/CELL.spice or extracted_rc]` for pair_ota, mirror_ptap and caparray, extracted at 23:06 | 01:46 to 01:48 |
+| R6 | `.venv/bin/python -m brucell.netcount build/spice/wien_core.spice wien_core --cells` at 155a89c | 00:25 |
 
-Not run: ff_cold and the sf and fs corners for the CPU figures, repeated runs on a quiet machine, and an
-extracted OTA. The trim sweep and the loop gain were measured only as signoff ran them.
+Extracted netlists, stand-in netlists and the copies of the cores lie in build/budget and are not committed; every
+run's command, netlist hashes and output are in build/budget/runs.md of the working tree, which is not committed
+either. Not run: corners other than tt and ss_hot for the CPU figures, repeated runs on a quiet machine, an extracted
+OTA or array in the block, a bench of the osc bench's full length with a stand-in.

@@ -98,8 +98,13 @@ needs, each as wide as the row allows, and dummies only at the ends of a row:
 |---|---|---|
 | transistors, dummies included | 154 | 63 |
 | pair, load, top, p bias, n bias, lone | 12, 12, 52, 22, 50, 6 | 10, 8, 14, 4, 20, 7 |
-| CPU-s per simulated ms, ten OTAs at 100 kHz | CPU_BEFORE | CPU_AFTER |
-| the core, four OTAs (doc/budget.md) | 778 transistors, CORE_BEFORE CPU-s per ms | 396 transistors, CORE_AFTER CPU-s per ms |
+| CPU-s per simulated ms, ten OTAs at 100 kHz | 100.2 | 25.4 |
+| the core, four OTAs, CPU-s per simulated ms (doc/budget.md) | 85.5 (778 transistors) | 41.3 (396 transistors) |
+
+The ten OTAs stand as unity-gain buffers, each driven by a 100 mV step every 5 us and loaded by 1 U, in
+`taskset -c 2 .venv/bin/python tools/budget.py prim --cell ota --netlist NETLIST` on the netlists of b0d7104 and
+155a89c, with the same count of time points within 2 %; both ran at 02:07 UTC on 2026-12-25 on cores 2 and 3, side
+by side. The core's figures are those of doc/budget.md, runs R1 and R2.
 
 The bias mirrors' ratio errors, from `signoff sim signoff/ota.toml ota_bias --corner C --schematic` (each current
 the sum over the device's fingers, with the OTA in unity feedback at VCM, so every output sits at its working Vds):
