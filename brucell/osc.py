@@ -153,7 +153,6 @@ class Bench:
         self.code = trim.MID
         self.started = False
         self.notes = []                 # why a window gave no f0
-        self.dead = ""                  # why the first dead window gave none
 
     def advance(self, clocks):
         stop = self.now + clocks * T
@@ -197,7 +196,6 @@ class Bench:
                                       f"{1000 * measure.DEAD_FLOOR_V:g} mV" if sine is not None
                                       else "VOUT is no sine that the fit can follow")
             self.notes.append(why)
-            self.dead = self.dead or why
         vcm = self.ng.vector(self.nets + "vcm")
         inside = (time >= start) & (time <= self.now)
         vcm_reads = reads(time, vcm, start, self.now)
