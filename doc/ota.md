@@ -214,29 +214,30 @@ At ss_cold and ff_hot, the two corners that DR-7 and DR-13 asked for, the ends o
 
 The OTA was also run at the crossings that the specification's ranges allow beyond its five corners: sf and fs at
 -40 and 125 C, each with the low and the high capacitor corner (resistors with them), ss -40 C with the low capacitor
-corner and ff 125 C with the high one. The command was `signoff sim CONFIG BENCH --schematic` for ota_ac, ota_loop,
-ota_settle and ota_dc, on a scratch configuration of signoff/ota.toml with these corners and tt (the benches and rows
-as in signoff/ota.toml), at commit 6a8b77e, 08:46 UTC. Phase margin is the least of the four positions and settling
-the most of the eight steps.
+corner and ff 125 C with the high one. `.venv/bin/python tools/crossings.py --block ota` writes one configuration a
+crossing, with the four benches of signoff/ota.toml, and each ran as `taskset -c 2 signoff sim
+build/crossings/ota/NAME.toml BENCH --corner NAME --samples 0 --schematic` for ota_ac, ota_loop, ota_settle and ota_dc
+at commit 155a89c, 23:25 to 23:29 UTC. Phase margin is the least of the four positions and settling the most of the
+eight steps.
 
-| corner | gain_vcm, dB | gain_top, dB | gain_bottom, dB | ugf, MHz | phase margin, deg | settling, us | idd, uA | swing, V |
-|---|---|---|---|---|---|---|---|---|
-| sf, -40 C, low | 81.90 | 80.81 | 81.12 | 6.282 | 66.35 | 1.169 | 3.89 | 1.30 |
-| sf, -40 C, high | 81.90 | 80.81 | 81.12 | 4.894 | 71.53 | 1.568 | 3.89 | 1.30 |
-| sf, 125 C, low | 83.34 | 79.48 | 82.37 | 4.575 | 69.58 | 1.395 | 3.96 | 1.07 |
-| sf, 125 C, high | 83.34 | 79.48 | 82.37 | 3.556 | 74.09 | 1.850 | 3.96 | 1.07 |
-| fs, -40 C, low | 82.18 | 80.71 | 81.66 | 6.114 | 66.92 | 1.138 | 3.89 | 1.28 |
-| fs, -40 C, high | 82.18 | 80.71 | 81.66 | 4.757 | 71.99 | 1.532 | 3.89 | 1.28 |
-| fs, 125 C, low | 83.56 | 79.92 | 82.54 | 4.490 | 70.22 | 1.367 | 3.97 | 1.08 |
-| fs, 125 C, high | 83.56 | 79.92 | 82.54 | 3.485 | 74.62 | 1.818 | 3.97 | 1.08 |
-| ss, -40 C, low | 82.95 | 81.47 | 82.38 | 6.153 | 66.89 | 1.140 | 3.89 | 1.28 |
-| ff, 125 C, high | 82.78 | 79.52 | 81.85 | 3.542 | 74.17 | 1.847 | 3.97 | 1.10 |
+| corner | gain_vcm, dB | gain_top, dB | gain_bottom, dB | ugf, MHz | phase margin, deg | settling, us | idd, uA | swing, V | vos_mv |
+|---|---|---|---|---|---|---|---|---|---|
+| sf, -40 C, low | 83.39 | 81.90 | 82.80 | 6.136 | 68.16 | 1.153 | 3.99 | 1.27 | -0.042 |
+| sf, -40 C, high | 83.39 | 81.90 | 82.80 | 4.771 | 72.97 | 1.545 | 3.99 | 1.27 | -0.042 |
+| sf, 125 C, low | 83.77 | 79.62 | 82.75 | 4.470 | 70.41 | 1.380 | 4.01 | 1.05 | -0.056 |
+| sf, 125 C, high | 83.77 | 79.62 | 82.75 | 3.470 | 74.75 | 1.835 | 4.01 | 1.05 | -0.056 |
+| fs, -40 C, low | 83.14 | 81.43 | 82.70 | 5.982 | 68.44 | 1.138 | 3.99 | 1.27 | -0.038 |
+| fs, -40 C, high | 83.14 | 81.43 | 82.70 | 4.649 | 73.20 | 1.520 | 3.99 | 1.27 | -0.038 |
+| fs, 125 C, low | 83.82 | 79.95 | 82.68 | 4.391 | 70.92 | 1.361 | 4.01 | 1.05 | -0.050 |
+| fs, 125 C, high | 83.82 | 79.95 | 82.68 | 3.407 | 75.17 | 1.812 | 4.01 | 1.05 | -0.050 |
+| ss, -40 C, low | 83.92 | 82.20 | 83.40 | 6.022 | 68.45 | 1.145 | 3.99 | 1.25 | -0.038 |
+| ff, 125 C, high | 83.22 | 79.66 | 82.28 | 3.455 | 74.86 | 1.835 | 4.01 | 1.07 | -0.056 |
 
-Every row holds at every crossing. Four reach a worse figure than the five CI corners give: ugf 3.485 MHz (fs,
-125 C, high), phase margin 66.35 degrees (sf, -40 C, low, first integrator), settling 1.850 us (sf, 125 C, high,
-second integrator stepping down) and gain_top 79.48 dB (sf, 125 C). The nominal offset stays within -0.018 to
--0.033 mV. The capacitor corner moves only the loads, so the gains, the current and the swing repeat between low and
-high.
+Every row holds at every crossing. Four reach a worse figure than the five CI corners give: ugf 3.407 MHz (fs,
+125 C, high), settling 1.835 us (sf, 125 C, high, and ff, 125 C, high, second integrator stepping down), gain_top
+79.62 dB (sf, 125 C) and phase margin 68.16 degrees (sf, -40 C, low, first integrator), 0.05 degree under ff_cold's. As
+first drawn (commit 6a8b77e, the same crossings) the worst were 3.485 MHz, 66.35 degrees, 1.850 us and 79.48 dB.
+The capacitor corner moves only the loads, so the gains, the current and the swing repeat between low and high.
 
 ## Systematic offset
 
