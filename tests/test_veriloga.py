@@ -6,7 +6,7 @@ from pathlib import Path
 import jinja2
 import pytest
 
-from brucell import trim
+from brucell import cli, trim
 from brucell.sizing import mim
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -74,12 +74,43 @@ def f0_of(osdi, folder, code, f0_offset=0.0, trim_scale=1.0):
     return figures["f0_hz"]
 
 
+def view_pins(text):
+    match = re.search(r"^\s*module\s+wien\s*\(([^)]*)\)\s*;", text, re.MULTILINE)
+    if match is None:
+        raise ValueError("the view has no module wien(...);")
+    return [pin.strip() for pin in match[1].split(",")]
+
+
+def cell_pins(text):
+    for line in text.splitlines():
+        words = line.split()
+        if words[:2] == [".subckt", "wien"]:
+            return words[2:]
+    raise ValueError("the netlist has no .subckt wien")
+
+
 @pytest.fixture(scope="module")
 def osdi(tmp_path_factory):
     return compile_model(tmp_path_factory.mktemp("osdi"))
 
 
 # TESTS
+
+@pytest.mark.xfail(strict=True, reason="listed miss brucell:view:veriloga: the view has RSTN where the cell has IBIAS")
+def test_the_view_has_the_cells_pins_in_its_order(tmp_path):
+    assert cli.main(["block", "wien", "--ratio", "10", "--n", "3", "--trim", "4", "-o", str(tmp_path / "gds")]) == 0
+    cell = cell_pins((tmp_path / "spice" / "wien.spice").read_text())
+    assert cell == ["VDD", "VSS", "CLK", "IBIAS", "TRIM0", "TRIM1", "TRIM2", "TRIM3", "VOUT"]
+    assert view_pins(MODEL.read_text()) == cell
+
+
+def test_pins_that_cannot_be_read_fail():
+    with pytest.raises(ValueError, match="no module wien"):
+        view_pins("module wien_core(VDD, VSS);\nendmodule\n")
+    with pytest.raises(ValueError, match="no .subckt wien"):
+        cell_pins(".subckt wien_core VDD VSS\n.ends wien_core\n")
+    assert view_pins("module wien(A,\n    B);") == ["A", "B"]
+
 
 def test_the_defaults_are_the_kit_law():
     text = MODEL.read_text()
