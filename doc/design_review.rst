@@ -479,4 +479,9 @@ Steps are those of "brucell: architecture", section 7.
        The VCN feed stays a lone finger, since VCN needs only its level.
      - ota_bias at the five corners at 155a89c (doc/ota.md); ota_op for the cascodes' headroom.
      - Closed for the top sources; the VCN feed's error is stated in doc/ota.md.
-
+   * - W-11
+     - The Verilog-A view had RSTN where subckt wien has IBIAS, so a top level without bias passed.
+       Low.
+     - The view takes the cell's pins in order. IBIAS sinks 1 uA at the cell's voltage.
+     - tests/test_veriloga.py
+     - Closed.

@@ -14,7 +14,7 @@ MODEL = ROOT / "veriloga" / "wien.va"
 DECK = ROOT / "tests" / "cases" / "wien_f0.sp.j2"
 PERIODS = 5
 STOP = "5m"             # room for 6 periods after the release down to 1.2 kHz
-RELEASE = 20e-6         # RSTN rises
+RELEASE = 20e-6         # the bias current comes up
 TOLERANCE = 5e-4        # relative f0, a tenth of half an LSB
 FIGURE = re.compile(r"^(\w+)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(?:\s|$)")
 
@@ -38,18 +38,19 @@ def compile_model(folder):
     return osdi
 
 
-def simulate(osdi, folder, code, f0_offset=0.0, release=RELEASE, fall=None, trim_scale=1.0):
+def simulate(osdi, folder, code, f0_offset=0.0, release=RELEASE, fall=None, trim_scale=1.0, bias=1e-6):
     """Figures printed by one ngspice run of the model at a trim code, name -> number.
 
-    RSTN falls again at fall. trim_scale sets the model's trim unit to that fraction of the kit's.
+    bias flows into IBIAS from release and stops again at fall. trim_scale sets the model's trim unit to that fraction of the kit's.
     """
     ngspice = tool("ngspice")
     environment = jinja2.Environment(undefined=jinja2.StrictUndefined, keep_trailing_newline=True)
     text = environment.from_string(DECK.read_text()).render(
         osdi=osdi, bits=[(code >> bit) & 1 for bit in range(4)], f0_offset=f0_offset,
         trim_unit=None if trim_scale == 1.0 else trim_scale * mim.capacitance(mim.TRIM_SIDE),
-        release=release, fall=fall, stop=STOP, periods=PERIODS)
-    name = f"wien_f0_code{code}_offset{f0_offset:+.4f}_trim{trim_scale:.4f}{'' if fall is None else '_reset'}"
+        release=release, fall=fall, bias=bias, stop=STOP, periods=PERIODS)
+    name = (f"wien_f0_code{code}_offset{f0_offset:+.4f}_trim{trim_scale:.4f}_bias{bias * 1e6:.3f}u"
+            f"{'' if fall is None else '_reset'}")
     deck = Path(folder) / f"{name}.sp"
     deck.write_text(text)
 
@@ -96,7 +97,6 @@ def osdi(tmp_path_factory):
 
 # TESTS
 
-@pytest.mark.xfail(strict=True, reason="listed miss brucell:view:veriloga: the view has RSTN where the cell has IBIAS")
 def test_the_view_has_the_cells_pins_in_its_order(tmp_path):
     assert cli.main(["block", "wien", "--ratio", "10", "--n", "3", "--trim", "4", "-o", str(tmp_path / "gds")]) == 0
     cell = cell_pins((tmp_path / "spice" / "wien.spice").read_text())
@@ -151,14 +151,27 @@ def test_the_swing_is_vpp_around_vcm(osdi, tmp_path):
     assert figures["vout_min_v"] == pytest.approx(0.9 - 0.2, abs=0.5e-3)
 
 
-def test_rstn_low_holds_vout_at_vcm(osdi, tmp_path):
+def test_ibias_sits_at_the_cells_bias_voltage(osdi, tmp_path):
+    # 1 uA into the pin of subckt wien sits at 0.554 V at tt, 27 C
+    figures = simulate(osdi, tmp_path, 8)
+    assert figures["ibias_v"] == pytest.approx(0.554, abs=1e-4)
+
+
+def test_no_bias_current_holds_vout_at_vcm(osdi, tmp_path):
     figures = simulate(osdi, tmp_path, 8, release=1.0)
     assert figures["vout_max_v"] == pytest.approx(0.9, abs=1e-6)
     assert figures["vout_min_v"] == pytest.approx(0.9, abs=1e-6)
     assert "f0_hz" not in figures
 
 
-def test_rstn_low_again_returns_vout_to_vcm(osdi, tmp_path):
+@pytest.mark.parametrize("bias, runs", [(0.45e-6, False), (0.55e-6, True)])
+def test_the_block_runs_on_more_than_half_its_bias_current(osdi, tmp_path, bias, runs):
+    figures = simulate(osdi, tmp_path, 8, bias=bias)
+    assert ("f0_hz" in figures) == runs
+    assert figures["vout_max_v"] - figures["vout_min_v"] == pytest.approx(0.4 if runs else 0.0, abs=0.01)
+
+
+def test_the_bias_stopping_returns_vout_to_vcm(osdi, tmp_path):
     # The phase decays with a time constant of 1 us, so the output must be gated as well.
     figures = simulate(osdi, tmp_path, 8, fall=2e-3)
     assert figures["held_max_v"] == pytest.approx(0.9, abs=1e-6)

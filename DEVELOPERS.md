@@ -30,7 +30,7 @@ Dropped so far:
   It was not met. The sizing study finds the loop running at N = 2 (doc/study.md); a schematic run decides the fault.
 - brucell:sizing: brucell/sizing reproduces the paper's equations and tables and runs the sampled-data loop (doc/study.md).
 - brucell:trim-search: brucell/trim.py, tested against the law and against the Verilog-A model in ngspice.
-- brucell:view:veriloga: veriloga/wien.va, compiled by OpenVAF and run in ngspice by tests/test_veriloga.py.
+- brucell:view:veriloga: veriloga/wien.va on the pins of subckt wien, compiled by OpenVAF and run in ngspice by tests/test_veriloga.py.
 - brucell:prim:caparray: `bru caparray` draws the specification's example and two more arrays, signed off with their own rows in signoff/prims.toml.
 
 - brucell:bench:freq: brucell/freq.py, run by signoff/wien.toml as a command bench.
