@@ -110,4 +110,5 @@ From Python it is `brucell.block("wien", ratio=10, n=3, trim=4)`, which returns 
 - brucell.sizing.openloop: the sampled-data model's loop gain at the same points.
 - doc/budget.md: transistors by part, CPU-s per simulated ms and the projections of CI.
 - veriloga/wien.va: a behavioural model of the block for ngspice (compile with `openvaf --target_cpu generic veriloga/wien.va`).
+  Its output holds 400 mVpp, which the block reaches only once its amplitude loop is built.
 DEVELOPERS.md says where things live and how the lock and the pending list work.

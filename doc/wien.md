@@ -27,7 +27,8 @@ bench, which gives the specification's rows, runs on wien.
 
 | port | direction | meaning |
 |---|---|---|
-| VDD, VSS | supply | 1.8 V |
+| VDD | supply | 1.8 V only: at 1.62 V and ss -40 C the switches do not settle and f0 fails the untrimmed limit |
+| VSS | supply | ground |
 | CLK | in | 100 kHz clock; phase 1 while it is high |
 | IBIAS | in | 1 uA into the block from the platform's reference |
 | TRIM0 to TRIM3 | in | trim code, TRIM0 its least bit; code 8 is mid |
@@ -65,11 +66,12 @@ law. The runs below agree with the law to 0.03 % at mid code.
 ## Switches and clock
 
 Every switch is a transmission gate of one nfet_01v8 and one pfet_01v8 finger, each W 0.42 um, L 0.15 um, drawn
-as a finger alone would be (sa and sb of a lone finger). The worst on-resistance is at mid-rail: 33 kohm at ss_hot,
-31 kohm at tt, 8 and 18 kohm at 0.55 and 1.25 V (ss_hot, DC sweep of the gate by ngspice). The slowest branch
-is the damping branch, 3 U through two switches: 66 kohm x 0.70 pF (3 U at the high capacitor corner) is 46 ns,
-and 0.01 % takes 9.2 time constants, 0.43 us of a phase of 5 us. The OTAs set the settling, not the switches
-(doc/ota.md: 1.84 us at most).
+as a finger alone would be (sa and sb of a lone finger). The on-resistance peaks at mid-rail and is highest when
+cold: 31 kohm at tt and 33 kohm at ss_hot (8 and 18 kohm at 0.55 and 1.25 V there, DC sweep of the gate by
+ngspice), and many times that at ss -40 C. The slowest branch is the damping branch, 3 U through two switches. At
+ss_hot, 66 kohm x 0.70 pF (3 U at the high capacitor corner) is 46 ns and 0.01 % takes 9.2 time constants, so the
+damping branch settles to 0.01 % in 0.43 us of a 5 us phase, and the OTAs set the settling (doc/ota.md: 1.84 us at
+most). At ss -40 C it takes most of the phase, so there the switches, not the OTAs, set the settling.
 
 The clock generator is made of sky130_fd_sc_hd cells copied from the kit when the netlist is built, and of seven
 MIM units. CLK runs down a short line: one clkdlybuf4s50_1 (D1), an inv_1 loaded by 7 U to VSS (DR), and an inv_1
