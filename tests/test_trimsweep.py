@@ -78,7 +78,9 @@ def test_the_bench_reads_the_models_steps_as_the_law(osdi, tmp_path):  # noqa: F
 
 
 def test_the_bench_reads_a_bit_that_does_nothing(osdi, tmp_path):  # noqa: F811
-    text = (CASES / "wien_model.spice").read_text().replace("nmodel vdd vss clk vdd trim0", "nmodel vdd vss clk vdd vss")
+    text = (CASES / "wien_model.spice").read_text()
+    assert "nmodel vdd vss clk ibias trim0" in text
+    text = text.replace("nmodel vdd vss clk ibias trim0", "nmodel vdd vss clk ibias vss")
     netlist = tmp_path / "wien_model.spice"
     netlist.write_text(text + ".model wien_model wien f0_offset=0\n")
     figures = bench(netlist, osdi, "trimsweep")
