@@ -6,7 +6,7 @@ from pathlib import Path
 import jinja2
 import pytest
 
-from brucell import cli, trim
+from brucell import bench, cli, trim
 from brucell.sizing import mim
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -152,9 +152,27 @@ def test_the_swing_is_vpp_around_vcm(osdi, tmp_path):
 
 
 def test_ibias_sits_at_the_cells_bias_voltage(osdi, tmp_path):
-    # 1 uA into the pin of subckt wien sits at 0.554 V at tt, 27 C
     figures = simulate(osdi, tmp_path, 8)
     assert figures["ibias_v"] == pytest.approx(0.554, abs=1e-4)
+
+
+def test_the_views_bias_voltage_is_the_cells(tmp_path):
+    # operating point of subckt wien with 1 uA into IBIAS, clock stopped, code 8, tt, 27 C
+    assert cli.main(["block", "wien", "--ratio", "10", "--n", "3", "--trim", "4", "-o", str(tmp_path / "gds")]) == 0
+    header = tmp_path / "header.spice"
+    header.write_text("\n".join(bench.header("tt", "typical", 27, 1.8)) + "\n")
+    deck = tmp_path / "ibias_op.sp"
+    deck.write_text("\n".join([
+        "ibias_op", f".include {header}", f".include {tmp_path / 'spice' / 'wien.spice'}", ".option rshunt=1e15",
+        "vdd vdd 0 1.8", "vss vss 0 0", "vclk clk 0 0", "ibias vdd ibias 1u",
+        "vtrim0 trim0 0 0", "vtrim1 trim1 0 0", "vtrim2 trim2 0 0", "vtrim3 trim3 0 1.8",
+        "xdut vdd vss clk ibias trim0 trim1 trim2 trim3 vout wien",
+        ".control", "set num_threads=1", "op", "echo \"ibias_v = $&v(ibias)\"", ".endc", ".end", ""]))
+    run = subprocess.run([tool("ngspice"), "-b", deck.name], cwd=tmp_path, capture_output=True, text=True)
+    found = re.search(r"^ibias_v = (\S+)", run.stdout, re.MULTILINE)
+    assert run.returncode == 0 and found, run.stdout[-2000:] + run.stderr[-2000:]
+    vbias = float(re.search(r"parameter real vbias = ([-+0-9.eE]+)", MODEL.read_text())[1])
+    assert float(found[1]) == pytest.approx(vbias, abs=1e-3)
 
 
 def test_no_bias_current_holds_vout_at_vcm(osdi, tmp_path):
